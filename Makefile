@@ -28,17 +28,6 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Sheets
-# ----------------------------------------------------------------------------
-# Every leaf sheet and symbol is written by its own script in xschem, and
-# tests/test_sheets.py fails when the committed files differ from its output.
-
-.PHONY: sheets
-
-sheets:
-	for cell in $(CELLS); do python3 xschem/$$cell.py || exit 1; done
-
-# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 

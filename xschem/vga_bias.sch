@@ -6,7 +6,6 @@ S {}
 E {}
 T {========================================================
 vga_bias.sch  PTAT bias, cascode base and power-down
-Written by vga_bias.py. Edit the script, not this sheet.
 ========================================================} -600 -700 0 0 0.5 0.5 {}
 T {------------------------
 Ports

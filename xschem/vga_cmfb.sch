@@ -6,7 +6,6 @@ S {}
 E {}
 T {========================================================
 vga_cmfb.sch  Output common-mode feedback amplifier
-Written by vga_cmfb.py. Edit the script, not this sheet.
 ========================================================} -600 -700 0 0 0.5 0.5 {}
 T {------------------------
 Ports

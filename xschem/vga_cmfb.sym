@@ -37,4 +37,3 @@ L 7 120 -10 100 -10 {}
 T {gnd} 95 -16 0 1 0.2 0.2 {}
 T {@symname} -60 -100 0 0 0.3 0.3 {}
 T {@name} -60 75 0 0 0.25 0.25 {}
-T {Written by vga_cmfb.py. Edit the script, not this symbol.} -60 100 0 0 0.2 0.2 {hide=instance}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {============================================================
 vga_dac.sch  Ladder current DAC with top and bottom steering
-Written by vga_dac.py. Edit the script, not this sheet.
 ============================================================} -600 -700 0 0 0.5 0.5 {}
 T {------------------------
 Ports

@@ -52,4 +52,3 @@ L 7 120 30 100 30 {}
 T {gnd} 95 24 0 1 0.2 0.2 {}
 T {@symname} -60 -120 0 0 0.3 0.3 {}
 T {@name} -60 95 0 0 0.25 0.25 {}
-T {Written by vga_dac.py. Edit the script, not this symbol.} -60 120 0 0 0.2 0.2 {hide=instance}

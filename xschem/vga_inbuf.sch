@@ -6,7 +6,6 @@ S {}
 E {}
 T {===============================================================
 vga_inbuf.sch  Input emitter followers with cascoded collectors
-Written by vga_inbuf.py. Edit the script, not this sheet.
 ===============================================================} -600 -700 0 0 0.5 0.5 {}
 T {------------------------
 Ports

@@ -6,7 +6,6 @@ S {}
 E {}
 T {==========================================================
 vga_ladder.sch  Two 15-segment rppd tap ladders
-Written by vga_ladder.py. Edit the script, not this sheet.
 ==========================================================} -600 -700 0 0 0.5 0.5 {}
 T {------------------------
 Ports

@@ -6,7 +6,6 @@ S {}
 E {}
 T {========================================================
 vga_load.sch  Cascodes, loads, PMOS sources and clamp
-Written by vga_load.py. Edit the script, not this sheet.
 ========================================================} -600 -700 0 0 0.5 0.5 {}
 T {------------------------
 Ports

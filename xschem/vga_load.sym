@@ -43,4 +43,3 @@ L 7 120 40 100 40 {}
 T {gnd} 95 34 0 1 0.2 0.2 {}
 T {@symname} -60 -110 0 0 0.3 0.3 {}
 T {@name} -60 85 0 0 0.25 0.25 {}
-T {Written by vga_load.py. Edit the script, not this symbol.} -60 110 0 0 0.2 0.2 {hide=instance}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {==========================================================
 vga_outbuf.sch  Output emitter followers into 2 pF
-Written by vga_outbuf.py. Edit the script, not this sheet.
 ==========================================================} -600 -700 0 0 0.5 0.5 {}
 T {------------------------
 Ports

@@ -34,4 +34,3 @@ L 7 120 20 100 20 {}
 T {gnd} 95 14 0 1 0.2 0.2 {}
 T {@symname} -60 -90 0 0 0.3 0.3 {}
 T {@name} -60 65 0 0 0.25 0.25 {}
-T {Written by vga_outbuf.py. Edit the script, not this symbol.} -60 90 0 0 0.2 0.2 {hide=instance}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {=========================================================
 vga_pairs.sch  Sixteen offset npn pairs with PTAT tails
-Written by vga_pairs.py. Edit the script, not this sheet.
 =========================================================} -600 -700 0 0 0.5 0.5 {}
 T {------------------------
 Ports

@@ -121,4 +121,3 @@ L 7 120 -290 100 -290 {}
 T {gnd} 95 -296 0 1 0.2 0.2 {}
 T {@symname} -60 -380 0 0 0.3 0.3 {}
 T {@name} -60 355 0 0 0.25 0.25 {}
-T {Written by vga_pairs.py. Edit the script, not this symbol.} -60 380 0 0 0.2 0.2 {hide=instance}
