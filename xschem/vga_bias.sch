@@ -16,6 +16,7 @@ C {opin.sym} -560 -240 0 0 {name=p3 lab=vbn}
 C {opin.sym} -560 -210 0 0 {name=p4 lab=vbp}
 C {opin.sym} -560 -180 0 0 {name=p5 lab=vcb}
 C {opin.sym} -560 -150 0 0 {name=p6 lab=vcm}
+C {opin.sym} -560 -60 0 0 {name=p9 lab=pdb}
 C {iopin.sym} -560 -120 0 0 {name=p7 lab=vcc}
 C {iopin.sym} -560 -90 0 0 {name=p8 lab=gnd}
 T {------------------------
@@ -70,14 +71,6 @@ C {lab_pin.sym} 120 1020 0 0 {name=l26 lab=pdb}
 C {lab_pin.sym} 160 1050 0 1 {name=l27 lab=hold}
 C {lab_pin.sym} 160 1020 0 1 {name=l28 lab=vcc}
 T {sets hold in power-down} 320 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 1190 0 0 {name=MDET l=1u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.32p ad=16.32p ps=96.68u pd=96.68u}
-C {lab_pin.sym} 160 1160 0 1 {name=l29 lab=vcb}
-C {lab_pin.sym} 120 1190 0 0 {name=l30 lab=chainhigh}
-C {lab_pin.sym} 160 1220 0 1 {name=l31 lab=hold}
-C {lab_pin.sym} 160 1190 0 1 {name=l32 lab=vcc}
-T {48u/1u: trips near vcb = 2.85 V. Keeps vbt and
-vbp off until vcb has come down from vcc.} 320 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 1360 0 0 {name=MHS l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 160 1330 0 1 {name=l33 lab=hold}
@@ -302,37 +295,6 @@ T {vbp off} 3520 1350 0 0 0.2 0.2 {}
 T {------------------------
 Cascode base vcb
 ------------------------} 3840 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3980 0 0 0 {name=MPVT l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.68u pd=128.68u}
-C {lab_pin.sym} 4000 -30 0 1 {name=l155 lab=vcc}
-C {lab_pin.sym} 3960 0 0 0 {name=l156 lab=pgate}
-C {lab_pin.sym} 4000 30 0 1 {name=l157 lab=vcbref}
-C {lab_pin.sym} 4000 0 0 1 {name=l158 lab=vcc}
-T {2 units: chain plus replica} 4160 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3980 170 0 0 {name=QB[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4000 140 0 1 {name=l159 lab=vcbref}
-C {lab_pin.sym} 3960 170 0 0 {name=l160 lab=vcbref}
-C {lab_pin.sym} 4000 200 0 1 {name=l161 lab=chainhigh}
-C {lab_pin.sym} 4000 170 0 1 {name=l162 lab=gnd}
-T {4 inst: cascode VBE replica} 4160 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3980 340 0 0 {name=RX w=1e-6 l=136e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3980 310 0 1 {name=l163 lab=chainhigh}
-C {lab_pin.sym} 3980 370 0 1 {name=l164 lab=chainlow}
-T {33 k: PTAT part of X} 4160 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3980 510 0 0 {name=QA[3:0] model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4000 480 0 1 {name=l165 lab=chainlow}
-C {lab_pin.sym} 3960 510 0 0 {name=l166 lab=multbase}
-C {lab_pin.sym} 4000 540 0 1 {name=l167 lab=gnd}
-C {lab_pin.sym} 4000 510 0 1 {name=l168 lab=gnd}
-T {4 inst: VBE multiplier} 4160 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3980 680 0 0 {name=RA w=0.5e-6 l=69.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3980 650 0 1 {name=l169 lab=chainlow}
-C {lab_pin.sym} 3980 710 0 1 {name=l170 lab=multbase}
-T {36 k: multiplier 1.5} 4160 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3980 850 0 0 {name=RB w=0.5e-6 l=139.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3980 820 0 1 {name=l171 lab=multbase}
-C {lab_pin.sym} 3980 880 0 1 {name=l172 lab=gnd}
-T {72 k: multiplier 1.5} 4160 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3980 1020 0 0 {name=MREP l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} 4000 990 0 1 {name=l173 lab=vcbref}
@@ -369,14 +331,6 @@ C {lab_pin.sym} 4600 0 0 0 {name=l190 lab=vcbgate}
 C {lab_pin.sym} 4640 30 0 1 {name=l191 lab=gnd}
 C {lab_pin.sym} 4640 0 0 1 {name=l192 lab=vcc}
 T {2x replica: vcb follower} 4800 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4620 170 0 0 {name=S4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 4640 140 0 1 {name=l193 lab=vcc}
-C {lab_pin.sym} 4600 170 0 0 {name=l194 lab=sleepb}
-C {lab_pin.sym} 4640 200 0 1 {name=l195 lab=vcb}
-C {lab_pin.sym} 4640 170 0 1 {name=l196 lab=vcc}
-T {0.5u/10u: weak pull-up, so vcb rises only after
-the tails are off.} 4800 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4620 340 0 0 {name=CB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4620 310 0 1 {name=l197 lab=vcb}
 C {lab_pin.sym} 4620 370 0 1 {name=l198 lab=gnd}
@@ -412,3 +366,28 @@ C {lab_pin.sym} 120 2780 0 0 {name=l212 lab=vbn}
 C {lab_pin.sym} 160 2810 0 1 {name=l213 lab=gnd}
 C {lab_pin.sym} 160 2780 0 1 {name=l214 lab=gnd}
 T {50 uA follower sink} 320 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 850 0 0 {name=MKG l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 820 0 1 {name=l215 lab=kickpath}
+C {lab_pin.sym} 2680 850 0 0 {name=l216 lab=pd}
+C {lab_pin.sym} 2720 880 0 1 {name=l217 lab=gnd}
+C {lab_pin.sym} 2720 850 0 1 {name=l218 lab=gnd}
+T {kickpath held low in power-down} 2880 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 1700 0 0 {name=MSHP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1440 1670 0 1 {name=l219 lab=vcc}
+C {lab_pin.sym} 1400 1700 0 0 {name=l220 lab=pdb}
+C {lab_pin.sym} 1440 1730 0 1 {name=l221 lab=shift}
+C {lab_pin.sym} 1440 1700 0 1 {name=l222 lab=vcc}
+T {shift held at vcc in power-down} 1600 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 2950 0 0 {name=MVMP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 160 2920 0 1 {name=l223 lab=vcc}
+C {lab_pin.sym} 120 2950 0 0 {name=l224 lab=pdb}
+C {lab_pin.sym} 160 2980 0 1 {name=l225 lab=vcm}
+C {lab_pin.sym} 160 2950 0 1 {name=l226 lab=vcc}
+T {vcm held at vcc in power-down} 320 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3980 170 0 0 {name=RV w=1e-6 l=90e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3980 140 0 1 {name=l227 lab=vcc}
+C {lab_pin.sym} 3980 200 0 1 {name=l228 lab=vcbref}
+T {23 k: vcb = vcc - 0.57 V, so X tracks vcc} 4160 160 0 0 0.2 0.2 {}

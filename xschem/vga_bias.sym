@@ -29,6 +29,9 @@ T {vcb} 95 -16 0 1 0.2 0.2 {}
 B 5 117.5 7.5 122.5 12.5 {name=vcm dir=out}
 L 7 120 10 100 10 {}
 T {vcm} 95 4 0 1 0.2 0.2 {}
+B 5 117.5 67.5 122.5 72.5 {name=pdb dir=out}
+L 7 120 70 100 70 {}
+T {pdb} 95 64 0 1 0.2 0.2 {}
 B 5 117.5 27.5 122.5 32.5 {name=vcc dir=inout}
 L 7 120 30 100 30 {}
 T {vcc} 95 24 0 1 0.2 0.2 {}

@@ -14,6 +14,7 @@ C {ipin.sym} -560 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -560 -270 0 0 {name=p2 lab=inn}
 C {iopin.sym} -560 -240 0 0 {name=p3 lab=ep}
 C {iopin.sym} -560 -210 0 0 {name=p4 lab=en}
+C {ipin.sym} -560 -120 0 0 {name=p7 lab=pdb}
 C {iopin.sym} -560 -180 0 0 {name=p5 lab=vcc}
 C {iopin.sym} -560 -150 0 0 {name=p6 lab=gnd}
 T {------------------------
@@ -50,3 +51,17 @@ T {Cascode base at vcc holds the follower Vce near
 vcc - vin
 so a large input swing cannot push it past 1.6
 V.} 640 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 420 0 0 {name=MTP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 160 390 0 1 {name=l17 lab=inp}
+C {lab_pin.sym} 120 420 0 0 {name=l18 lab=pdb}
+C {lab_pin.sym} 160 450 0 1 {name=l19 lab=ep}
+C {lab_pin.sym} 160 420 0 1 {name=l20 lab=vcc}
+T {ladder P top to inp in power-down} 320 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 420 0 0 {name=MTN l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 800 390 0 1 {name=l21 lab=inn}
+C {lab_pin.sym} 760 420 0 0 {name=l22 lab=pdb}
+C {lab_pin.sym} 800 450 0 1 {name=l23 lab=en}
+C {lab_pin.sym} 800 420 0 1 {name=l24 lab=vcc}
+T {ladder N top to inn in power-down} 960 410 0 0 0.2 0.2 {}

@@ -29,5 +29,8 @@ T {vcc} 95 -6 0 1 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=gnd dir=inout}
 L 7 120 20 100 20 {}
 T {gnd} 95 14 0 1 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=pdb dir=in}
+L 7 -120 0 -100 0 {}
+T {pdb} -95 -6 0 0 0.2 0.2 {}
 T {@symname} -60 -90 0 0 0.3 0.3 {}
 T {@name} -60 65 0 0 0.25 0.25 {}

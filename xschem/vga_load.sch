@@ -18,6 +18,9 @@ C {ipin.sym} -560 -180 0 0 {name=p5 lab=vcb}
 C {ipin.sym} -560 -150 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -560 -120 0 0 {name=p7 lab=vbp}
 C {ipin.sym} -560 -90 0 0 {name=p8 lab=vcmfb}
+C {ipin.sym} -560 0 0 0 {name=p11 lab=inp}
+C {ipin.sym} -560 30 0 0 {name=p12 lab=inn}
+C {ipin.sym} -560 60 0 0 {name=p13 lab=pdb}
 C {iopin.sym} -560 -60 0 0 {name=p9 lab=vcc}
 C {iopin.sym} -560 -30 0 0 {name=p10 lab=gnd}
 T {------------------------
@@ -155,3 +158,31 @@ T {Knee of 10 uA at 0.65 V (85 C) to 0.79 V (-20
 C).
 Keep Nx=1, since a larger diode passes more at
 0.5 V.} 3200 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 1800 0 0 {name=MTXN l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 160 1770 0 1 {name=l61 lab=inp}
+C {lab_pin.sym} 120 1800 0 0 {name=l62 lab=pdb}
+C {lab_pin.sym} 160 1830 0 1 {name=l63 lab=xn}
+C {lab_pin.sym} 160 1800 0 1 {name=l64 lab=vcc}
+T {bus xn (ca) to inp in power-down} 320 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 1970 0 0 {name=MTXP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 160 1940 0 1 {name=l65 lab=inn}
+C {lab_pin.sym} 120 1970 0 0 {name=l66 lab=pdb}
+C {lab_pin.sym} 160 2000 0 1 {name=l67 lab=xp}
+C {lab_pin.sym} 160 1970 0 1 {name=l68 lab=vcc}
+T {bus xp (cb) to inn in power-down} 320 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 2140 0 0 {name=MTCB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 160 2110 0 1 {name=l69 lab=inp}
+C {lab_pin.sym} 120 2140 0 0 {name=l70 lab=pdb}
+C {lab_pin.sym} 160 2170 0 1 {name=l71 lab=vcb}
+C {lab_pin.sym} 160 2140 0 1 {name=l72 lab=vcc}
+T {vcb to inp, as its bus xn, in power-down} 320 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 2310 0 0 {name=MTPR l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 160 2280 0 1 {name=l73 lab=vcc}
+C {lab_pin.sym} 120 2310 0 0 {name=l74 lab=pdb}
+C {lab_pin.sym} 160 2340 0 1 {name=l75 lab=pref}
+C {lab_pin.sym} 160 2310 0 1 {name=l76 lab=vcc}
+T {pref to vcc in power-down: its diode alone leaves it loose} 320 2300 0 0 0.2 0.2 {}

@@ -41,5 +41,14 @@ T {vcc} 95 14 0 1 0.2 0.2 {}
 B 5 117.5 37.5 122.5 42.5 {name=gnd dir=inout}
 L 7 120 40 100 40 {}
 T {gnd} 95 34 0 1 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=inp dir=in}
+L 7 -120 20 -100 20 {}
+T {inp} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=inn dir=in}
+L 7 -120 40 -100 40 {}
+T {inn} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=pdb dir=in}
+L 7 -120 60 -100 60 {}
+T {pdb} -95 54 0 0 0.2 0.2 {}
 T {@symname} -60 -110 0 0 0.3 0.3 {}
 T {@name} -60 85 0 0 0.25 0.25 {}

@@ -26,6 +26,9 @@ T {outn} 95 -26 0 1 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vbn dir=in}
 L 7 -120 0 -100 0 {}
 T {vbn} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=pdb dir=in}
+L 7 -120 20 -100 20 {}
+T {pdb} -95 14 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vcc dir=inout}
 L 7 120 0 100 0 {}
 T {vcc} 95 -6 0 1 0.2 0.2 {}
