@@ -16,8 +16,18 @@ import numpy as np
 from nagvara import tone
 from nagvara.waves import WaveError, read_wrdata
 
-TONE_HZ = 5e6
-BOLTZMANN_EV = 8.617333e-5
+TONE_HZ       = 5e6
+BOLTZMANN_EV  = 8.617333e-5
+CODES         = 64
+TAPS          = 16
+OUTPUT_VPP    = 1.0
+VPP_TOLERANCE = 0.03
+WAKE_DB       = 0.5
+ASLEEP_DB     = 20.0
+STEADY_DB     = 0.05
+FINAL_PERIODS = 6
+CORE_SETTLE   = 0.01
+
 AC_TONES_HZ = [1e6, 10e6, 20e6, 40e6, 60e6, 80e6, 100e6, 130e6, 160e6, 200e6,
                250e6, 320e6]
 
@@ -64,8 +74,16 @@ def hd3(arguments):
     if arguments.start is not None:
         time, (output,) = _window(time, [output], arguments.start, arguments.periods / TONE_HZ)
     amplitude = tone.harmonics(time, output, TONE_HZ, count=3)
+    swing = 2 * amplitude[0]
+    if abs(swing - OUTPUT_VPP) > VPP_TOLERANCE * OUTPUT_VPP:
+        raise ValueError(f"output is {swing:.4g} Vpp, not {OUTPUT_VPP:g} Vpp "
+                         f"within {100 * VPP_TOLERANCE:g} %")
     _print("hd3_dbc", 20 * np.log10(max(amplitude[2], 1e-300) / amplitude[0]))
-    _print("out_vpp", 2 * amplitude[0])
+    _print("out_vpp", swing)
+
+
+def _level_db(amplitude, reference):
+    return 20 * np.log10(max(amplitude, 1e-300) / reference)
 
 
 def wake(arguments):

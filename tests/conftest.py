@@ -5,6 +5,8 @@
 import numpy as np
 import pytest
 
+from nagvara.post import main
+
 TONE_HZ = 5e6
 
 
@@ -21,3 +23,22 @@ def wrdata(tmp_path):
         write_wrdata(tmp_path / name, time, *signals)
         return tmp_path
     return write
+
+
+@pytest.fixture
+def measure(capsys):
+    def run(argv):
+        assert main(argv) == 0
+        lines = capsys.readouterr().out.splitlines()
+        return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    return run
+
+
+@pytest.fixture
+def refused(capsys):
+    def run(argv, reason=""):
+        assert main(argv) == 1
+        output = capsys.readouterr()
+        assert output.out == ""
+        assert reason in output.err
+    return run

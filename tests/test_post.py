@@ -57,6 +57,24 @@ def test_hd3_figure(wrdata, capsys):
     assert result["out_vpp"] == pytest.approx(1.0, rel=1e-4)
 
 
+@pytest.mark.parametrize("vpp", [0.98, 1.02])
+def test_hd3_within_3_percent_of_1_vpp_passes(wrdata, measure, vpp):
+    time = np.arange(3200) * STEP
+    phase = 2 * np.pi * TONE_HZ * time
+    folder = wrdata("hd3.txt", time, vpp / 2 * np.sin(phase) + vpp / 200 * np.sin(3 * phase))
+    result = measure(["--dir", str(folder), "hd3"])
+    assert result["out_vpp"] == pytest.approx(vpp, rel=1e-4)
+    assert result["hd3_dbc"] == pytest.approx(-40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("vpp", [0.96, 1.04, 0.5, 2.0])
+def test_hd3_outside_3_percent_of_1_vpp_fails(wrdata, refused, vpp):
+    time = np.arange(3200) * STEP
+    phase = 2 * np.pi * TONE_HZ * time
+    folder = wrdata("hd3.txt", time, vpp / 2 * np.sin(phase) + vpp / 200 * np.sin(3 * phase))
+    refused(["--dir", str(folder), "hd3"], "Vpp")
+
+
 def test_hd3_window_skips_the_gain_run(wrdata, capsys):
     # A small, strongly distorted tone first, then the clean 1 Vpp one.
     time = np.arange(0, 1.8e-6, STEP)
@@ -67,8 +85,8 @@ def test_hd3_window_skips_the_gain_run(wrdata, capsys):
     result = figures(capsys, ["--dir", str(folder), "hd3", "--start", "1e-6"])
     assert result["hd3_dbc"] == pytest.approx(-60.0, abs=0.01)
     assert result["out_vpp"] == pytest.approx(1.0, rel=1e-4)
-    result = figures(capsys, ["--dir", str(folder), "hd3", "--start", "0"])
-    assert result["hd3_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert main(["--dir", str(folder), "hd3", "--start", "0"]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_hd3_window_past_the_record_fails(wrdata, capsys):
