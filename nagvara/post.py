@@ -88,10 +88,34 @@ def _level_db(amplitude, reference):
 
 def wake(arguments):
     time, (output, pd) = read_wrdata(_path(arguments, arguments.file), 2)
+    period = 1 / TONE_HZ
     released = tone.crossing(time, pd, 0.5 * np.max(pd), rising=False)
-    periods = 5
-    final = tone.window_amplitude(time, output, TONE_HZ, time[-1] - periods / TONE_HZ, periods)
-    settled = tone.settle_time(time, output, TONE_HZ, released, final, 0.5, arguments.step)
+
+    # final level and its drift
+    # A record still moving at its end has no final to settle to, so the two
+    # halves of the final window must agree before the final is used.
+    half = FINAL_PERIODS // 2
+    final_start = time[-1] - FINAL_PERIODS * period
+    final = tone.window_amplitude(time, output, TONE_HZ, final_start, FINAL_PERIODS)
+    if final <= 0:
+        raise ValueError("no output at the end of the record")
+    early = tone.window_amplitude(time, output, TONE_HZ, final_start, half)
+    late = tone.window_amplitude(time, output, TONE_HZ, final_start + half * period, half)
+    drift = _level_db(late, early)
+    if abs(drift) > STEADY_DB:
+        raise ValueError(f"the output still moves by {drift:.3f} dB over the final window")
+
+    # level while asleep
+    asleep_periods = int(np.floor((released - time[0]) * TONE_HZ + 1e-6))
+    if asleep_periods < 1:
+        raise ValueError("the record holds no whole period before pd falls")
+    asleep = tone.window_amplitude(time, output, TONE_HZ, released - asleep_periods * period,
+                                   asleep_periods)
+    if _level_db(asleep, final) > -ASLEEP_DB:
+        raise ValueError(f"the output before pd falls is {_level_db(asleep, final):.1f} dB "
+                         f"from final, not {ASLEEP_DB:g} dB below")
+
+    settled = tone.settle_time(time, output, TONE_HZ, released, final, WAKE_DB, arguments.step)
     _print("wake_us", settled * 1e6)
 
 

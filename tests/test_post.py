@@ -98,8 +98,8 @@ def test_hd3_window_past_the_record_fails(wrdata, capsys):
 
 def test_wake_figure_from_the_falling_pd_edge(wrdata, capsys):
     time = np.arange(0, 3e-6, STEP)
-    pd = np.where(time < 0.2e-6, 3.3, 0.0)
-    envelope = np.where(time < 0.8e-6, 0.1, 0.3)
+    pd = np.where(time < 0.3e-6, 3.3, 0.0)
+    envelope = np.select([time < 0.3e-6, time < 0.9e-6], [0.0, 0.1], 0.3)
     folder = wrdata("wake.txt", time, envelope * np.sin(2 * np.pi * TONE_HZ * time), pd)
     result = figures(capsys, ["--dir", str(folder), "wake"])
     # The step lies 0.6 us after the edge and the window is one period long.
