@@ -159,21 +159,38 @@ def spacing(arguments):
 
 
 def startup(arguments):
+    if arguments.core_min <= 0:
+        raise ValueError("--core-min must be positive")
+    if not 0 < arguments.agree < 1:
+        raise ValueError("--agree is a fraction between 0 and 1")
+    if len(arguments.files) < 2:
+        raise ValueError("both runs are needed, from the supply ramp and from pd")
+
+    finals = []
     worst = 0.0
     for name in arguments.files:
-        time, (current, trigger) = read_wrdata(_path(arguments, name), 2)
+        time, (core, trigger) = read_wrdata(_path(arguments, name), 2)
         if name.startswith("pd"):
             start = tone.crossing(time, trigger, 0.5 * np.max(trigger), rising=False)
         else:
             start = tone.crossing(time, trigger, arguments.level * np.max(trigger), rising=True)
-        final = np.mean(current[time >= time[-1] - arguments.tail])
-        if final <= 0:
-            raise ValueError(f"{name}: the core current is not positive at the end")
-        outside = np.nonzero(np.abs(current / final - 1) > 0.01)[0]
+
+        final = np.mean(core[time >= time[-1] - arguments.tail])
+        if final < arguments.core_min:
+            raise ValueError(f"{name}: the core ends at {final:.4g} V, "
+                             f"below {arguments.core_min:.4g} V")
+        finals.append(final)
+
+        outside = np.nonzero(np.abs(core / final - 1) > CORE_SETTLE)[0]
         if len(outside) and time[outside[-1]] >= time[-1] - arguments.tail:
-            raise ValueError(f"{name}: the core current is still moving at the end")
+            raise ValueError(f"{name}: the core is still moving at the end")
         settled = time[outside[-1]] if len(outside) else time[0]
         worst = max(worst, settled - start)
+
+    spread = max(finals) / min(finals) - 1
+    if spread > arguments.agree:
+        raise ValueError(f"the runs end {100 * spread:.2f} % apart, "
+                         f"more than {100 * arguments.agree:g} %")
     _print("settle_us", worst * 1e6)
 
 
@@ -229,6 +246,8 @@ def main(argv=None):
 
     command = figures.add_parser("startup")
     command.add_argument("files", nargs="+")
+    command.add_argument("--core-min", type=float, required=True)
+    command.add_argument("--agree", type=float, default=0.02)
     command.add_argument("--level", type=float, default=0.99)
     command.add_argument("--tail", type=float, default=0.2e-6)
     command.set_defaults(run=startup)

@@ -136,16 +136,18 @@ def test_startup_takes_the_slower_of_ramp_and_pd(wrdata, capsys):
     pd = np.where(time < 1e-6, 3.3, 0.0)
     slow = np.where(time < 1.7e-6, 0.0, 25e-6)
     folder = wrdata("pd.txt", time, slow, pd)
-    result = figures(capsys, ["--dir", str(folder), "startup", "ramp.txt", "pd.txt"])
+    result = figures(capsys, ["--dir", str(folder), "startup", "ramp.txt", "pd.txt",
+                              "--core-min", "20e-6"])
     assert result["settle_us"] == pytest.approx(0.7, abs=0.01)
-    result = figures(capsys, ["--dir", str(folder), "startup", "pd.txt", "ramp.txt"])
+    result = figures(capsys, ["--dir", str(folder), "startup", "pd.txt", "ramp.txt",
+                              "--core-min", "20e-6"])
     assert result["settle_us"] == pytest.approx(0.7, abs=0.01)
 
 
 def test_startup_with_a_core_that_stays_off_fails(wrdata, capsys):
     time = np.arange(0, 4e-6, 1e-9)
     folder = wrdata("pd.txt", time, np.zeros_like(time), np.where(time < 1e-6, 3.3, 0.0))
-    assert main(["--dir", str(folder), "startup", "pd.txt"]) == 1
+    assert main(["--dir", str(folder), "startup", "pd.txt", "--core-min", "20e-6"]) == 1
     assert capsys.readouterr().out == ""
 
 
