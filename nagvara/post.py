@@ -143,19 +143,19 @@ def ramp(arguments):
 
 
 def spacing(arguments):
-    time, signals = read_wrdata(_path(arguments, arguments.file), 33)
+    code, signals = read_wrdata(_path(arguments, arguments.file), 1 + 2 * TAPS)
+    if len(code) != CODES or np.max(np.abs(code - np.arange(CODES))) > 1e-6:
+        raise ValueError(f"the record does not hold codes 0 to {CODES - 1} once each")
     kelvin, taps = signals[0], np.array(signals[1:])
-    ends = arguments.start + (np.arange(arguments.codes) + 1) * arguments.step - arguments.margin
-    if ends[-1] > time[-1]:
-        raise ValueError("the record ends before the last code")
-    widest = 0.0
-    for end in ends:
-        index = np.searchsorted(time, end)
-        p, n = taps[:16, index], taps[16:, index]
-        drops = (p[:-1] - p[1:]) + (n[14::-1] - n[15:0:-1])
-        thermal = BOLTZMANN_EV * kelvin[index]
-        widest = max(widest, np.max(drops) / thermal)
-    _print("spacing_max_vt", widest)
+
+    # a tk column in Celsius would read the spacing ten times too wide
+    if np.any(kelvin < 200) or np.any(kelvin > 450):
+        raise ValueError("tk is not an absolute temperature in kelvin")
+
+    # pair i takes p(i) against n(15-i)
+    p, n = taps[:TAPS], taps[TAPS:]
+    spacings = (p[:-1] - p[1:]) + (n[14::-1] - n[15:0:-1])
+    _print("spacing_max_vt", np.max(spacings / (BOLTZMANN_EV * kelvin)))
 
 
 def startup(arguments):
@@ -238,10 +238,6 @@ def main(argv=None):
 
     command = figures.add_parser("spacing")
     command.add_argument("--file", default="spacing.txt")
-    command.add_argument("--start", type=float, required=True)
-    command.add_argument("--step", type=float, required=True)
-    command.add_argument("--codes", type=int, default=64)
-    command.add_argument("--margin", type=float, default=5e-9)
     command.set_defaults(run=spacing)
 
     command = figures.add_parser("startup")

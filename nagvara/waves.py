@@ -10,10 +10,10 @@ class WaveError(ValueError):
 
 
 def read_wrdata(path, columns):
-    """Return time and `columns` signals from an ngspice wrdata file.
+    """Return the scale (time or sweep) and `columns` signals of a wrdata file.
 
-    wrdata writes a time column before every signal, so a file of n
-    signals has 2n numeric columns. Every time column must agree.
+    wrdata writes the scale before every signal, so a file of n
+    signals has 2n numeric columns. Every scale column must agree.
     """
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -32,8 +32,8 @@ def read_wrdata(path, columns):
     time = data[:, 0]
     for index in range(1, columns):
         if not np.allclose(data[:, 2 * index], time, rtol=0, atol=1e-15):
-            raise WaveError(f"{path}: time column {index} differs from the first")
+            raise WaveError(f"{path}: scale column {index} differs from the first")
     if np.any(np.diff(time) <= 0):
-        raise WaveError(f"{path}: time does not rise")
+        raise WaveError(f"{path}: the scale does not rise")
 
     return time, [data[:, 2 * index + 1] for index in range(columns)]

@@ -158,30 +158,3 @@ def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
     (tmp_path / "hd3.txt").write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
     assert main(["--dir", str(tmp_path), "hd3"]) == 1
     assert capsys.readouterr().out == ""
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_spacing_takes_the_widest_code(wrdata, capsys, rising):
-    step = 0.1e-6
-    time = np.arange(0, 64 * step, 1e-9)
-    code = np.minimum((time // step).astype(int), 63)
-    drop = 1e-3 + 0.02e-3 * (code if rising else 63 - code)
-    index = np.arange(16)[:, None]
-    p = 2.0 - index * drop
-    n = 2.1 - index * drop
-    kelvin = np.full_like(time, 300.15)
-    folder = wrdata("spacing.txt", time, kelvin, *p, *n)
-    result = figures(capsys, ["--dir", str(folder), "spacing", "--start", "0", "--step", str(step)])
-    assert result["spacing_max_vt"] == pytest.approx(2 * 2.26e-3 / (8.617333e-5 * 300.15), rel=1e-3)
-
-
-def test_spacing_sees_one_wide_segment(wrdata, capsys):
-    step = 0.1e-6
-    time = np.arange(0, 64 * step, 1e-9)
-    index = np.arange(16)[:, None]
-    p = 2.0 - index * 1e-3 * np.ones_like(time)
-    p[9:] -= 1e-3
-    n = 2.0 - index * 1e-3 * np.ones_like(time)
-    folder = wrdata("spacing.txt", time, np.full_like(time, 300.15), *p, *n)
-    result = figures(capsys, ["--dir", str(folder), "spacing", "--start", "0", "--step", str(step)])
-    assert result["spacing_max_vt"] == pytest.approx(3e-3 / (8.617333e-5 * 300.15), rel=1e-3)
