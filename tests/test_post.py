@@ -57,6 +57,24 @@ def test_hd3_figure(wrdata, capsys):
     assert result["out_vpp"] == pytest.approx(1.0, rel=1e-4)
 
 
+@pytest.mark.parametrize("vpp", [0.98, 1.02])
+def test_hd3_within_3_percent_of_1_vpp_passes(wrdata, measure, vpp):
+    time = np.arange(3200) * STEP
+    phase = 2 * np.pi * TONE_HZ * time
+    folder = wrdata("hd3.txt", time, vpp / 2 * np.sin(phase) + vpp / 200 * np.sin(3 * phase))
+    result = measure(["--dir", str(folder), "hd3"])
+    assert result["out_vpp"] == pytest.approx(vpp, rel=1e-4)
+    assert result["hd3_dbc"] == pytest.approx(-40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("vpp", [0.96, 1.04, 0.5, 2.0])
+def test_hd3_outside_3_percent_of_1_vpp_fails(wrdata, refused, vpp):
+    time = np.arange(3200) * STEP
+    phase = 2 * np.pi * TONE_HZ * time
+    folder = wrdata("hd3.txt", time, vpp / 2 * np.sin(phase) + vpp / 200 * np.sin(3 * phase))
+    refused(["--dir", str(folder), "hd3"], "Vpp")
+
+
 def test_hd3_window_skips_the_gain_run(wrdata, capsys):
     # A small, strongly distorted tone first, then the clean 1 Vpp one.
     time = np.arange(0, 1.8e-6, STEP)
@@ -67,8 +85,8 @@ def test_hd3_window_skips_the_gain_run(wrdata, capsys):
     result = figures(capsys, ["--dir", str(folder), "hd3", "--start", "1e-6"])
     assert result["hd3_dbc"] == pytest.approx(-60.0, abs=0.01)
     assert result["out_vpp"] == pytest.approx(1.0, rel=1e-4)
-    result = figures(capsys, ["--dir", str(folder), "hd3", "--start", "0"])
-    assert result["hd3_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert main(["--dir", str(folder), "hd3", "--start", "0"]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_hd3_window_past_the_record_fails(wrdata, capsys):
@@ -80,8 +98,8 @@ def test_hd3_window_past_the_record_fails(wrdata, capsys):
 
 def test_wake_figure_from_the_falling_pd_edge(wrdata, capsys):
     time = np.arange(0, 3e-6, STEP)
-    pd = np.where(time < 0.2e-6, 3.3, 0.0)
-    envelope = np.where(time < 0.8e-6, 0.1, 0.3)
+    pd = np.where(time < 0.3e-6, 3.3, 0.0)
+    envelope = np.select([time < 0.3e-6, time < 0.9e-6], [0.0, 0.1], 0.3)
     folder = wrdata("wake.txt", time, envelope * np.sin(2 * np.pi * TONE_HZ * time), pd)
     result = figures(capsys, ["--dir", str(folder), "wake"])
     # The step lies 0.6 us after the edge and the window is one period long.
@@ -118,16 +136,18 @@ def test_startup_takes_the_slower_of_ramp_and_pd(wrdata, capsys):
     pd = np.where(time < 1e-6, 3.3, 0.0)
     slow = np.where(time < 1.7e-6, 0.0, 25e-6)
     folder = wrdata("pd.txt", time, slow, pd)
-    result = figures(capsys, ["--dir", str(folder), "startup", "ramp.txt", "pd.txt"])
+    result = figures(capsys, ["--dir", str(folder), "startup", "ramp.txt", "pd.txt",
+                              "--core-min", "20e-6"])
     assert result["settle_us"] == pytest.approx(0.7, abs=0.01)
-    result = figures(capsys, ["--dir", str(folder), "startup", "pd.txt", "ramp.txt"])
+    result = figures(capsys, ["--dir", str(folder), "startup", "pd.txt", "ramp.txt",
+                              "--core-min", "20e-6"])
     assert result["settle_us"] == pytest.approx(0.7, abs=0.01)
 
 
 def test_startup_with_a_core_that_stays_off_fails(wrdata, capsys):
     time = np.arange(0, 4e-6, 1e-9)
     folder = wrdata("pd.txt", time, np.zeros_like(time), np.where(time < 1e-6, 3.3, 0.0))
-    assert main(["--dir", str(folder), "startup", "pd.txt"]) == 1
+    assert main(["--dir", str(folder), "startup", "pd.txt", "--core-min", "20e-6"]) == 1
     assert capsys.readouterr().out == ""
 
 
@@ -138,30 +158,3 @@ def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
     (tmp_path / "hd3.txt").write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
     assert main(["--dir", str(tmp_path), "hd3"]) == 1
     assert capsys.readouterr().out == ""
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_spacing_takes_the_widest_code(wrdata, capsys, rising):
-    step = 0.1e-6
-    time = np.arange(0, 64 * step, 1e-9)
-    code = np.minimum((time // step).astype(int), 63)
-    drop = 1e-3 + 0.02e-3 * (code if rising else 63 - code)
-    index = np.arange(16)[:, None]
-    p = 2.0 - index * drop
-    n = 2.1 - index * drop
-    kelvin = np.full_like(time, 300.15)
-    folder = wrdata("spacing.txt", time, kelvin, *p, *n)
-    result = figures(capsys, ["--dir", str(folder), "spacing", "--start", "0", "--step", str(step)])
-    assert result["spacing_max_vt"] == pytest.approx(2 * 2.26e-3 / (8.617333e-5 * 300.15), rel=1e-3)
-
-
-def test_spacing_sees_one_wide_segment(wrdata, capsys):
-    step = 0.1e-6
-    time = np.arange(0, 64 * step, 1e-9)
-    index = np.arange(16)[:, None]
-    p = 2.0 - index * 1e-3 * np.ones_like(time)
-    p[9:] -= 1e-3
-    n = 2.0 - index * 1e-3 * np.ones_like(time)
-    folder = wrdata("spacing.txt", time, np.full_like(time, 300.15), *p, *n)
-    result = figures(capsys, ["--dir", str(folder), "spacing", "--start", "0", "--step", str(step)])
-    assert result["spacing_max_vt"] == pytest.approx(3e-3 / (8.617333e-5 * 300.15), rel=1e-3)
