@@ -2,7 +2,6 @@ Nagvara sleep bench
 * ============================================================================
 * sleep.sp  Supply current powered down, from a transient
 * ============================================================================
-* pd is held high and the supply current is averaged over 1 us to 2 us.
 
 .include $ROOT/spice/vga.spice
 .param code=0
@@ -28,9 +27,9 @@ vpd spd 0 {vdd}
 set num_threads=1
 save i(vvcc)
 
-tran 5n 2u
+tran 5n 0.6u
 let drawn = -i(vvcc)
-meas tran average avg drawn from=1u to=2u
+meas tran average avg drawn from=0.2u to=0.6u
 let idd_ua = average * 1e6
 echo "idd_ua = $&idd_ua"
 .endc

@@ -2,16 +2,11 @@ Nagvara vce bench
 * ============================================================================
 * vce.sp  Largest npn collector-emitter voltage in every state
 * ============================================================================
-* One transient for each of codes 0 and 63 and input common modes 2.4 V and
-* 2.6 V. Each runs powered down, through the falling pd edge, at rest, with a
-* 1 Vpp differential output tone, with a 1.2 Vpp differential input tone and
-* through the rising pd edge. The run's supply and temperature come from the
-* row. Every npn of the netlist is watched. A short transient with a 30 mV
-* tone first gives the gain that sets the 1 Vpp drive, since ngspice finds
-* no awake operating point of the whole IP yet.
+* Codes 0 and 63 at input common modes 2.4 V and 2.6 V, each powered down,
+* through the pd edges, at rest, at 1 Vpp output and at 1.2 Vpp input.
 
 .include $ROOT/spice/vga.spice
-.param code=0 common=2.5 output_drive=0.03 input_drive=0.6 tone_start=1.2u
+.param code=0 common=2.5 output_drive=0.03 input_drive=0.6 pdlevel=1
 
 * ----------------------------------------------------------------------------
 * Pins
@@ -23,18 +18,18 @@ Nagvara vce bench
 * Tones by sources in series: 1 Vpp output from 1.2 us, 1.2 Vpp input from
 * 1.6 us, none from 2.0 us. Each starts at a whole period, so the sum stays
 * continuous.
-vcom cm  0   dc {common}
-vsp1 sp1 cm  dc 0 sin(0 {output_drive/2}                 5meg {tone_start})
+vcom cm  0   dc {common} ac 0.5
+vsp1 sp1 cm  dc 0 sin(0 {output_drive/2}                 5meg 1.2u)
 vsp2 sp2 sp1 dc 0        sin(0 {(input_drive - output_drive)/2} 5meg 1.6u)
 vsp3 sp  sp2 dc 0        sin(0 {-input_drive/2}                 5meg 2.0u)
-vsn1 sn1 cm  dc 0 sin(0 {-output_drive/2}                5meg {tone_start})
+vsn1 sn1 cm  dc 0 ac 1 180 sin(0 {-output_drive/2}      5meg 1.2u)
 vsn2 sn2 sn1 dc 0        sin(0 {(output_drive - input_drive)/2} 5meg 1.6u)
 vsn3 sn  sn2 dc 0        sin(0 {input_drive/2}                  5meg 2.0u)
 rsp  sp  inp 50
 rsn  sn  inn 50
 
 * powered down until 200 ns and again from 2.1 us
-vpd spd 0 pwl(0 {vdd} 200n {vdd} 201n 0 2.1u 0 2.101u {vdd})
+vpd spd 0 pwl(0 {vdd*pdlevel} 200n {vdd*pdlevel} 201n 0 2.1u 0 2.101u {vdd})
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -53,18 +48,15 @@ while run < 4
   let common_now = 2.4 + 0.2 * floor(run / 2)
   alterparam code = $&code_now
   alterparam common = $&common_now
-  alterparam output_drive = 0.03
-  alterparam tone_start = 0
+  alterparam pdlevel = 0
   reset
-  tran 1n 1u
-  let outdiff = v(outp) - v(outn)
-  let indiff = v(sp) - v(sn)
-  meas tran outswing pp outdiff from=0.6u to=1u
-  meas tran inswing pp indiff from=0.6u to=1u
-  let drive = 0.5 * inswing / outswing
+  ac lin 1 5e6 5e6
+  let gain = mag((v(outp) - v(outn)) / (v(sp) - v(sn)))
+  let drive = 0.5 / gain[0]
+  destroy
 
   alterparam output_drive = $&drive
-  alterparam tone_start = 1.2e-6
+  alterparam pdlevel = 1
   reset
   tran 1n 2.5u 0 1n
 

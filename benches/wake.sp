@@ -2,9 +2,7 @@ Nagvara wake bench
 * ============================================================================
 * wake.sp  Wake from power-down to gain within 0.5 dB
 * ============================================================================
-* pd falls at 100 ns under a 5 MHz tone. nagvara.post finds when the
-* one-period output amplitude stays within 0.5 dB of its value over the
-* last microsecond.
+* pd falls at 500 ns, after whole periods of the tone asleep.
 
 .include $ROOT/spice/vga.spice
 .param code=0
@@ -21,7 +19,7 @@ vsp sp  0 dc 2.5 sin(2.5 0.01  5meg)
 vsn sn  0 dc 2.5 sin(2.5 -0.01 5meg)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+vpd spd 0 pwl(0 {vdd} 500n {vdd} 501n 0)
 
 * ----------------------------------------------------------------------------
 * Analysis
