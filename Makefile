@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 BENCH    ?= ac
 CORNER   ?= tt_3v30_27c
 
-.PHONY: all netlists test signoff check sim clean
+.PHONY: all netlists test signoff check sim clean layout layout-png
 
 all: netlists
 
@@ -26,6 +26,23 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/spice -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# The pair array is drawn by a Magic script. The PNG in doc/ is committed
+# and is rebuilt from the GDS by layout/plot.py.
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga_pairs.tcl > build/layout/vga_pairs.log 2>&1 \
+	  || { tail -20 build/layout/vga_pairs.log; exit 1; }
+	@grep -qa vga_pairs build/layout/vga_pairs.gds || { echo "no vga_pairs in the GDS"; exit 1; }
+
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/vga_pairs.gds -rd png=doc/pair_array_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,271 @@
+# ============================================================================
+# vga_pairs.tcl  Pair array and tails drawn in Magic
+# ============================================================================
+# Run from the project root in Magic with the kit's magicrc. All lengths below
+# are in nm and every one is a multiple of Magic's 5 nm grid.
+
+drc off
+set out build/layout/vga_pairs.gds
+
+# The kit's npn13G2 is read from sg13g2_pr.gds and written back unchanged,
+# because the GDS of Magic's own npn generator fails the kit's DRC deck.
+gds readonly true
+gds rescale false
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load vga_pairs -silent
+
+proc um {value} {
+    return [format %.3fum [expr {$value / 1000.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via {layers x y} {
+    foreach layer $layers {
+        rect $layer [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+
+set pairs     16
+set units     34
+set pitch_x   6300
+set pitch_y   6710
+set row_0     27000
+set slot      11900
+set ring_left -3150
+set ring_right [expr {($units - 1) * $pitch_x + 3150}]
+set row_top   [expr {$row_0 + ($pairs - 1) * $pitch_y}]
+
+# collector trees: four columns a side, 2 um apart
+set tree_left  [expr {$ring_left - 1500}]
+set tree_right [expr {$ring_right + 1500}]
+set edge_left  [expr {$tree_left - 3 * 2000 - 1500}]
+set edge_right [expr {$tree_right + 3 * 2000 + 1500}]
+
+proc row_y {row} {
+    global row_0 pitch_y
+    return [expr {$row_0 + $row * $pitch_y}]
+}
+
+# Device d of a row is A (collector ca) or B (collector cb) in ABBA order,
+# so both devices of a pair share one centroid along the row.
+proc side {device} {
+    return [expr {$device % 4 == 0 || $device % 4 == 3 ? "A" : "B"}]
+}
+
+# ----------------------------------------------------------------------------
+# Pair rows
+# ----------------------------------------------------------------------------
+# Pair i lies in row i, so pairs i and 15-i sit at equal distances from the
+# centre of the array. Each row is a dummy, 32 unit npn13G2 and a dummy.
+
+for {set row 0} {$row < $pairs} {incr row} {
+    set y [row_y $row]
+    set last_a 0
+    set first_b 0
+
+    for {set k 0} {$k < $units} {incr k} {
+        set x [expr {$k * $pitch_x}]
+        getcell npn13G2 child 0 0 parent [um $x] [um $y]
+
+        # dummy: collector, base and emitter shorted to the substrate ring
+        if {$k == 0 || $k == $units - 1} {
+            rect metal1 [expr {$x - 350}] [expr {$y - 1250}] [expr {$x + 350}] [expr {$y + 1250}]
+            rect metal1 [expr {$x - 250}] [expr {$y + 1250}] [expr {$x + 250}] [expr {$y + 3300}]
+            continue
+        }
+
+        if {[side [expr {$k - 1}]] eq "A"} {
+            via {via1 via2} $x [expr {$y + 1135}]
+            rect metal2 [expr {$x - 400}] [expr {$y + 1035}] [expr {$x + 400}] [expr {$y + 1235}]
+            via {via1} $x [expr {$y - 1135}]
+            set last_a $x
+        } else {
+            rect metal1 [expr {$x - 250}] [expr {$y + 1020}] [expr {$x + 250}] [expr {$y + 2500}]
+            via {via1 via2} $x [expr {$y + 2350}]
+            rect metal2 [expr {$x - 400}] [expr {$y + 2250}] [expr {$x + 400}] [expr {$y + 2450}]
+            rect metal1 [expr {$x - 250}] [expr {$y - 2400}] [expr {$x + 250}] [expr {$y - 1010}]
+            via {via1} $x [expr {$y - 2250}]
+            if {$first_b == 0} {
+                set first_b $x
+            }
+        }
+    }
+
+    # emitter strap
+    rect metal2 [expr {$pitch_x - 925}] [expr {$y - 500}] [expr {($units - 2) * $pitch_x + 925}] [expr {$y + 500}]
+
+    # collector lines, fed from their trees at the row ends
+    rect metal3 [expr {$tree_left - 500}] [expr {$y + 900}] [expr {$last_a + 500}] [expr {$y + 1600}]
+    rect metal3 [expr {$first_b - 500}] [expr {$y + 2000}] [expr {$tree_right + 500}] [expr {$y + 2700}]
+
+    # Tap wires run from one pin each to their bases and carry base current
+    # alone; the ladder current stays in the ladder, outside this cell.
+    set tap_p "p$row"
+    set tap_n "n[expr {$pairs - 1 - $row}]"
+    rect metal2 $edge_left [expr {$y - 1330}] [expr {$last_a + 300}] [expr {$y - 1030}]
+    rect metal2 [expr {$first_b - 300}] [expr {$y - 2450}] $edge_right [expr {$y - 2050}]
+    pin $tap_p metal2 $edge_left [expr {$y - 1330}] [expr {$edge_left + 600}] [expr {$y - 1030}]
+    pin $tap_n metal2 [expr {$edge_right - 600}] [expr {$y - 2450}] $edge_right [expr {$y - 2050}]
+
+    # substrate contacts on the top ring
+    rect psd [expr {$ring_left + 100}] [expr {$y + 3080}] [expr {$ring_right - 100}] [expr {$y + 3580}]
+    rect psc [expr {$ring_left + 200}] [expr {$y + 3250}] [expr {$ring_right - 200}] [expr {$y + 3410}]
+    rect metal1 -4100 [expr {$y + 3210}] [expr {$ring_right + 1000}] [expr {$y + 3450}]
+}
+
+# substrate contacts on the bottom ring of row 0
+rect psd [expr {$ring_left + 100}] [expr {$row_0 - 3130}] [expr {$ring_right - 100}] [expr {$row_0 - 2630}]
+rect psc [expr {$ring_left + 200}] [expr {$row_0 - 2960}] [expr {$ring_right - 200}] [expr {$row_0 - 2800}]
+rect metal1 -4100 [expr {$row_0 - 3000}] [expr {$ring_right + 1000}] [expr {$row_0 - 2760}]
+
+# ----------------------------------------------------------------------------
+# Collector trees
+# ----------------------------------------------------------------------------
+# A binary tree on Metal3 joins the row lines of each bus, so the wire from
+# the pin to every pair has the same length. ca is fed from the left, cb from
+# the right, and the two trees never cross.
+
+proc tree {leaves column step} {
+    set nodes $leaves
+    while {[llength $nodes] > 1} {
+        set parents {}
+        foreach {low high} $nodes {
+            set x1 [expr {min($column, $column + $step) - 500}]
+            set x2 [expr {max($column, $column + $step) + 500}]
+            rect metal3 [expr {$column - 500}] [expr {$low - 350}] [expr {$column + 500}] [expr {$high + 350}]
+            if {[llength $nodes] > 2} {
+                set middle [expr {($low + $high) / 2}]
+                rect metal3 $x1 [expr {$middle - 350}] $x2 [expr {$middle + 350}]
+            }
+            lappend parents [expr {($low + $high) / 2}]
+        }
+        set nodes $parents
+        if {[llength $nodes] > 1} {
+            set column [expr {$column + $step}]
+        }
+    }
+    return [list $column [lindex $nodes 0]]
+}
+
+set leaves_ca {}
+set leaves_cb {}
+for {set row 0} {$row < $pairs} {incr row} {
+    lappend leaves_ca [expr {[row_y $row] + 1250}]
+    lappend leaves_cb [expr {[row_y $row] + 2350}]
+}
+
+lassign [tree $leaves_ca $tree_left -2000] column root
+rect metal3 $edge_left [expr {$root - 350}] $column [expr {$root + 350}]
+pin ca metal3 $edge_left [expr {$root - 350}] [expr {$edge_left + 600}] [expr {$root + 350}]
+
+lassign [tree $leaves_cb $tree_right 2000] column root
+rect metal3 $column [expr {$root - 350}] $edge_right [expr {$root + 350}]
+pin cb metal3 [expr {$edge_right - 600}] [expr {$root - 350}] $edge_right [expr {$root + 350}]
+
+# ----------------------------------------------------------------------------
+# Tail row
+# ----------------------------------------------------------------------------
+# Eighteen slots under the pairs: a dummy, the tails of pairs 0 to 15 in
+# order, and a dummy. Each tail is sg13_hv_nmos w=64u l=2u ng=8, drawn with
+# its eight 8 um fingers across the slot and its gates stacked upwards.
+
+set gnd_bottom   0
+set gnd_top      1000
+set vbt_bottom   1600
+set vbt_top      2600
+set diffusion    3400
+set finger_pitch 2380
+set drain_top    23500
+
+# ground rail on a substrate tie, joined to the ring contacts at both ends
+rect psd [expr {$ring_left + 150}] $gnd_bottom [expr {$ring_right - 150}] $gnd_top
+rect psc [expr {$ring_left + 300}] 420 [expr {$ring_right - 300}] 580
+rect metal1 $edge_left $gnd_bottom $edge_right $gnd_top
+rect metal1 -4100 $gnd_bottom -3300 [expr {$row_top + 3450}]
+rect metal1 [expr {$ring_right + 200}] $gnd_bottom [expr {$ring_right + 1000}] [expr {$row_top + 3450}]
+pin gnd metal1 $edge_left $gnd_bottom [expr {$edge_left + 600}] $gnd_top
+
+# tail bias rail
+rect metal3 $edge_left $vbt_bottom [expr {$ring_right - 1000}] $vbt_top
+pin vbt metal3 $edge_left $vbt_bottom [expr {$edge_left + 600}] $vbt_top
+
+for {set slot_index 0} {$slot_index < $pairs + 2} {incr slot_index} {
+    set left [expr {$ring_left + $slot_index * $slot + $slot / 2 - 4000}]
+    set right [expr {$left + 8000}]
+    set dummy [expr {$slot_index == 0 || $slot_index == $pairs + 1}]
+    set gate_top [expr {$diffusion + 340 + 7 * $finger_pitch + 2000}]
+    set bar_top [expr {$diffusion + 70 + 8 * $finger_pitch + 260}]
+
+    rect hvndiff $left $diffusion $right [expr {$diffusion + 19340}]
+
+    # gates, each with a poly contact on the left
+    for {set finger 0} {$finger < 8} {incr finger} {
+        set bottom [expr {$diffusion + 340 + $finger * $finger_pitch}]
+        rect poly [expr {$left - 1000}] $bottom [expr {$right + 180}] [expr {$bottom + 2000}]
+        rect pc [expr {$left - 860}] [expr {$bottom + 200}] [expr {$left - 700}] [expr {$bottom + 1800}]
+    }
+    set strap_bottom [expr {$dummy ? $gnd_bottom : 1950}]
+    rect metal1 [expr {$left - 950}] $strap_bottom [expr {$left - 610}] $gate_top
+
+    # source and drain contacts: sources on even stripes, drains on odd
+    for {set stripe 0} {$stripe < 9} {incr stripe} {
+        set bottom [expr {$diffusion + 70 + $stripe * $finger_pitch}]
+        set middle [expr {$bottom + 80}]
+        rect hvndc [expr {$left + 70}] $bottom [expr {$right - 70}] [expr {$bottom + 160}]
+        rect metal1 [expr {$left + 20}] $bottom [expr {$right - 20}] [expr {$bottom + 160}]
+        set at [expr {$stripe % 2 ? $left + 6700 : $left + 500}]
+        rect metal1 [expr {$at - 50}] [expr {$middle - 105}] [expr {$at + 850}] [expr {$middle + 105}]
+        via {via1} [expr {$at + 100}] $middle
+        via {via1} [expr {$at + 700}] $middle
+    }
+
+    # source bar down to the ground rail
+    rect metal2 [expr {$left + 300}] $gnd_bottom [expr {$left + 1500}] $bar_top
+    via {via1} [expr {$left + 600}] 500
+    via {via1} [expr {$left + 1200}] 500
+
+    if {$dummy} {
+        rect metal2 [expr {$left + 6500}] $gnd_bottom [expr {$left + 7700}] $bar_top
+        via {via1} [expr {$left + 6800}] 500
+        via {via1} [expr {$left + 7400}] 500
+        continue
+    }
+
+    # gate strap to the bias rail
+    rect metal2 [expr {$left - 950}] 1850 [expr {$left - 610}] 2350
+    via {via1 via2} [expr {$left - 780}] 2100
+
+    # drain bar, then Metal4 up to the emitter strap of its own pair
+    set pair [expr {$slot_index - 1}]
+    set y [row_y $pair]
+    set x [expr {$left + 7100}]
+    rect metal2 [expr {$left + 6500}] [expr {$diffusion + 70 + $finger_pitch - 100}] [expr {$left + 7700}] $drain_top
+    via {via2 via3} $x [expr {$drain_top - 200}]
+    rect metal3 [expr {$x - 300}] [expr {$drain_top - 400}] [expr {$x + 300}] $drain_top
+    rect metal4 [expr {$x - 300}] [expr {$drain_top - 400}] [expr {$x + 300}] [expr {$y + 300}]
+    rect metal3 [expr {$x - 300}] [expr {$y - 300}] [expr {$x + 300}] [expr {$y + 300}]
+    via {via2 via3} $x $y
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+select top cell
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
