@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 BENCH    ?= ac
 CORNER   ?= tt_3v30_27c
 
-.PHONY: all netlists test signoff check sim clean layout layout-png
+.PHONY: all netlists test signoff check sim clean
 
 all: netlists
 
@@ -30,19 +30,27 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-# The pair array is drawn by a Magic script. The PNG in doc/ is committed
-# and is rebuilt from the GDS by layout/plot.py.
+# The pair array and its tails are drawn by a Magic script into GDS.
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+.PHONY: layout layout-png signoff-pairs
+
+# Magic exits 0 after a Tcl error, so the log and the GDS are checked.
 layout:
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga_pairs.tcl > build/layout/vga_pairs.log 2>&1 \
-	  || { tail -20 build/layout/vga_pairs.log; exit 1; }
-	@grep -qa vga_pairs build/layout/vga_pairs.gds || { echo "no vga_pairs in the GDS"; exit 1; }
+	@rm -f build/layout/vga_pairs.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga_pairs.tcl \
+	  < /dev/null > build/layout/vga_pairs.log 2>&1
+	@if grep -q '^Error' build/layout/vga_pairs.log || ! grep -qa vga_pairs build/layout/vga_pairs.gds; then \
+	  tail -5 build/layout/vga_pairs.log; echo "layout: magic did not write build/layout/vga_pairs.gds"; exit 1; fi
 
+# doc/pair_array_layout.png is committed; this target rewrites it
 layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/vga_pairs.gds -rd png=doc/pair_array_layout.png
+
+signoff-pairs: netlists layout
+	signoff run signoff/pairs.toml
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

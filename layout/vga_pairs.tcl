@@ -121,7 +121,9 @@ for {set row 0} {$row < $pairs} {incr row} {
     pin $tap_p metal2 $edge_left [expr {$y - 1330}] [expr {$edge_left + 600}] [expr {$y - 1030}]
     pin $tap_n metal2 [expr {$edge_right - 600}] [expr {$y - 2450}] $edge_right [expr {$y - 2050}]
 
-    # substrate contacts on the top ring
+    # Substrate contacts on the top ring. Magic reports that parent and child
+    # disagree on pSD here, where its own paint meets the kit's ring; the
+    # written GDS is their union, which the deck checks.
     rect psd [expr {$ring_left + 100}] [expr {$y + 3080}] [expr {$ring_right - 100}] [expr {$y + 3580}]
     rect psc [expr {$ring_left + 200}] [expr {$y + 3250}] [expr {$ring_right - 200}] [expr {$y + 3410}]
     rect metal1 -4100 [expr {$y + 3210}] [expr {$ring_right + 1000}] [expr {$y + 3450}]
