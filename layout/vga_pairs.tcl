@@ -43,7 +43,7 @@ set pairs     16
 set units     34
 set pitch_x   6300
 set pitch_y   6710
-set row_0     27000
+set row_0     28000
 set slot      11900
 set ring_left -3150
 set ring_right [expr {($units - 1) * $pitch_x + 3150}]
@@ -91,14 +91,15 @@ for {set row 0} {$row < $pairs} {incr row} {
         if {[side [expr {$k - 1}]] eq "A"} {
             via {via1 via2} $x [expr {$y + 1135}]
             rect metal2 [expr {$x - 400}] [expr {$y + 1035}] [expr {$x + 400}] [expr {$y + 1235}]
-            via {via1} $x [expr {$y - 1135}]
+            rect metal1 [expr {$x - 250}] [expr {$y - 1755}] [expr {$x + 250}] [expr {$y - 1010}]
+            via {via1} $x [expr {$y - 1600}]
             set last_a $x
         } else {
             rect metal1 [expr {$x - 250}] [expr {$y + 1020}] [expr {$x + 250}] [expr {$y + 2500}]
             via {via1 via2} $x [expr {$y + 2350}]
             rect metal2 [expr {$x - 400}] [expr {$y + 2250}] [expr {$x + 400}] [expr {$y + 2450}]
-            rect metal1 [expr {$x - 250}] [expr {$y - 2400}] [expr {$x + 250}] [expr {$y - 1010}]
-            via {via1} $x [expr {$y - 2250}]
+            rect metal1 [expr {$x - 250}] [expr {$y - 3005}] [expr {$x + 250}] [expr {$y - 1010}]
+            via {via1} $x [expr {$y - 2900}]
             if {$first_b == 0} {
                 set first_b $x
             }
@@ -116,10 +117,10 @@ for {set row 0} {$row < $pairs} {incr row} {
     # alone; the ladder current stays in the ladder, outside this cell.
     set tap_p "p$row"
     set tap_n "n[expr {$pairs - 1 - $row}]"
-    rect metal2 $edge_left [expr {$y - 1330}] [expr {$last_a + 300}] [expr {$y - 1030}]
-    rect metal2 [expr {$first_b - 300}] [expr {$y - 2450}] $edge_right [expr {$y - 2050}]
-    pin $tap_p metal2 $edge_left [expr {$y - 1330}] [expr {$edge_left + 600}] [expr {$y - 1030}]
-    pin $tap_n metal2 [expr {$edge_right - 600}] [expr {$y - 2450}] $edge_right [expr {$y - 2050}]
+    rect metal2 $edge_left [expr {$y - 1750}] [expr {$last_a + 300}] [expr {$y - 1450}]
+    rect metal2 [expr {$first_b - 300}] [expr {$y - 3050}] $edge_right [expr {$y - 2750}]
+    pin $tap_p metal2 $edge_left [expr {$y - 1750}] [expr {$edge_left + 600}] [expr {$y - 1450}]
+    pin $tap_n metal2 [expr {$edge_right - 600}] [expr {$y - 3050}] $edge_right [expr {$y - 2750}]
 
     # Substrate contacts on the top ring. Magic reports that parent and child
     # disagree on pSD here, where its own paint meets the kit's ring; the
@@ -129,10 +130,10 @@ for {set row 0} {$row < $pairs} {incr row} {
     rect metal1 -4100 [expr {$y + 3210}] [expr {$ring_right + 1000}] [expr {$y + 3450}]
 }
 
-# substrate contacts on the bottom ring of row 0
-rect psd [expr {$ring_left + 100}] [expr {$row_0 - 3130}] [expr {$ring_right - 100}] [expr {$row_0 - 2630}]
-rect psc [expr {$ring_left + 200}] [expr {$row_0 - 2960}] [expr {$ring_right - 200}] [expr {$row_0 - 2800}]
-rect metal1 -4100 [expr {$row_0 - 3000}] [expr {$ring_right + 1000}] [expr {$row_0 - 2760}]
+# substrate tie under row 0, whose bottom ring has no room for contacts
+rect psd [expr {$ring_left + 100}] [expr {$row_0 - 4000}] [expr {$ring_right - 100}] [expr {$row_0 - 3400}]
+rect psc [expr {$ring_left + 200}] [expr {$row_0 - 3780}] [expr {$ring_right - 200}] [expr {$row_0 - 3620}]
+rect metal1 -4100 [expr {$row_0 - 3820}] [expr {$ring_right + 1000}] [expr {$row_0 - 3580}]
 
 # ----------------------------------------------------------------------------
 # Collector trees
