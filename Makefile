@@ -59,14 +59,15 @@ signoff-pairs: netlists layout
 test: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/pairs.toml
 	signoff run signoff/vga.toml
 
 check: test signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/vga.toml $(BENCH) --corner $(CORNER)
 
 clean:

@@ -2,22 +2,61 @@ Nagvara ac bench
 * ============================================================================
 * ac.sp  Gain and bandwidth at codes 0 and 63
 * ============================================================================
+* Coherent tones from 1 MHz to 320 MHz drive the input after the IP wakes at
+* 100 ns. The code is 0 until 2 us and 63 after it, and nagvara.post takes
+* the gain of each tone over the microsecond before each change. The gain at
+* 1 MHz is the differential gain, and the -3 dB frequency is interpolated
+* between tones at code 0. The tones are small enough to leave the gain
+* within 0.01 dB of its small-signal value. A transient stands in for an AC
+* analysis because ngspice finds no awake operating point of the whole IP
+* yet.
 
 .include $ROOT/spice/vga.spice
-.param code=0
 
 * ----------------------------------------------------------------------------
 * Pins
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
-.include $ROOT/benches/include/code.sp
 
-vsp sp  0 dc 2.5 ac 0.5
-vsn sn  0 dc 2.5 ac 0.5 180
+* 4 mV at 1 MHz and 1 mV at every other tone, peak differential
+bsp sp 0 v = 2.5
++ + 0.002*sin(1e6*2*pi*time)
++ + 0.0005*sin(10e6*2*pi*time)
++ + 0.0005*sin(20e6*2*pi*time)
++ + 0.0005*sin(40e6*2*pi*time)
++ + 0.0005*sin(60e6*2*pi*time)
++ + 0.0005*sin(80e6*2*pi*time)
++ + 0.0005*sin(100e6*2*pi*time)
++ + 0.0005*sin(130e6*2*pi*time)
++ + 0.0005*sin(160e6*2*pi*time)
++ + 0.0005*sin(200e6*2*pi*time)
++ + 0.0005*sin(250e6*2*pi*time)
++ + 0.0005*sin(320e6*2*pi*time)
+bsn sn 0 v = 2.5
++ - 0.002*sin(1e6*2*pi*time)
++ - 0.0005*sin(10e6*2*pi*time)
++ - 0.0005*sin(20e6*2*pi*time)
++ - 0.0005*sin(40e6*2*pi*time)
++ - 0.0005*sin(60e6*2*pi*time)
++ - 0.0005*sin(80e6*2*pi*time)
++ - 0.0005*sin(100e6*2*pi*time)
++ - 0.0005*sin(130e6*2*pi*time)
++ - 0.0005*sin(160e6*2*pi*time)
++ - 0.0005*sin(200e6*2*pi*time)
++ - 0.0005*sin(250e6*2*pi*time)
++ - 0.0005*sin(320e6*2*pi*time)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 0
+vpd spd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+
+* code 0, then 63 from 2 us
+vc0 s0 0 pwl(0 0 2u 0 2.001u {vdd})
+vc1 s1 0 pwl(0 0 2u 0 2.001u {vdd})
+vc2 s2 0 pwl(0 0 2u 0 2.001u {vdd})
+vc3 s3 0 pwl(0 0 2u 0 2.001u {vdd})
+vc4 s4 0 pwl(0 0 2u 0 2.001u {vdd})
+vc5 s5 0 pwl(0 0 2u 0 2.001u {vdd})
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -27,21 +66,8 @@ vpd spd 0 0
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
 
-* top code
-ac dec 40 100k 2G
-let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-meas ac gain_top_db find gain at=1e6
-let corner = gain_top_db - 3
-meas ac bw_top find frequency when gain=corner fall=1
-let bw_top_mhz = bw_top / 1e6
-echo "bw_top_mhz = $&bw_top_mhz"
-
-* bottom code
-alterparam code = 63
-reset
-ac lin 1 1e6 1e6
-let bottom = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let gain_range_db = gain_top_db - bottom[0]
-echo "gain_range_db = $&gain_range_db"
+tran 0.2n 4u 1u 0.2n
+linearize v(outp) v(outn) v(inp) v(inn)
+wrdata ac.txt v(outp) - v(outn) v(inp) - v(inn)
 .endc
 .end

@@ -2,8 +2,12 @@ Nagvara codes bench
 * ============================================================================
 * codes.sp  Gain step over all 64 codes
 * ============================================================================
-* Each code's operating point starts from the last one's, so the sweep is an
-* alter of vcode with no reset.
+* After the IP wakes at 100 ns, the code counts up by one every 75 ns from
+* 1 us under a 20 MHz tone of 20 mV peak differential. nagvara.post takes the
+* output amplitude over the last period of each code, and the figure is the
+* largest rise from one code to the next, negative when the gain falls at
+* every step. A transient stands in for AC analyses because ngspice finds no
+* awake operating point of the whole IP yet.
 
 .include $ROOT/spice/vga.spice
 
@@ -12,13 +16,20 @@ Nagvara codes bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
-.include $ROOT/benches/include/codebits.sp
 
-vsp sp  0 dc 2.5 ac 0.5
-vsn sn  0 dc 2.5 ac 0.5 180
+vsp sp  0 dc 2.5 sin(2.5 0.01  20meg)
+vsn sn  0 dc 2.5 sin(2.5 -0.01 20meg)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 0
+vpd spd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+
+* binary count, 75 ns a code
+vc0 s0 0 pulse(0 {vdd} 1075n 1n 1n 74n 150n)
+vc1 s1 0 pulse(0 {vdd} 1150n 1n 1n 149n 300n)
+vc2 s2 0 pulse(0 {vdd} 1300n 1n 1n 299n 600n)
+vc3 s3 0 pulse(0 {vdd} 1600n 1n 1n 599n 1200n)
+vc4 s4 0 pulse(0 {vdd} 2200n 1n 1n 1199n 2400n)
+vc5 s5 0 pulse(0 {vdd} 3400n 1n 1n 2399n 4800n)
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -26,22 +37,10 @@ vpd spd 0 0
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn)
+save v(outp) v(outn)
 
-let level = vector(64)
-let step = 0
-while step < 64
-  alter vcode dc = $&step
-  ac lin 1 1e6 1e6
-  let level[step] = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  destroy
-  let step = step + 1
-end
-
-let rise = level[1,63] - level[0,62]
-let rise_max_db = vecmax(rise)
-let span_db = level[0] - level[63]
-echo "rise_max_db = $&rise_max_db"
-echo "span_db = $&span_db"
+tran 1n 5.8u 0 1n
+linearize v(outp) v(outn)
+wrdata codes.txt v(outp) - v(outn)
 .endc
 .end

@@ -2,10 +2,16 @@ Nagvara hd3 bench
 * ============================================================================
 * hd3.sp  Third harmonic at 1 Vpp differential output, 5 MHz
 * ============================================================================
-* The .ac gain at 5 MHz sets the drive for 1 Vpp differential output.
+* The IP wakes at 50 ns. The run stops at 0.8 us, and the gain from a 30 mV
+* tone over its last period sets the input for a 1 Vpp differential
+* fundamental. The tone sources are altered at that zero crossing and the run
+* resumes, so the IP wakes once. Four whole periods from 1.0 us are written
+* evenly sampled for a coherent spectrum in nagvara.post. The gain comes from
+* the transient because ngspice finds no awake operating point of the whole
+* IP yet.
 
 .include $ROOT/spice/vga.spice
-.param code=0
+.param code=0 amplitude=0.03
 
 * ----------------------------------------------------------------------------
 * Pins
@@ -14,11 +20,11 @@ Nagvara hd3 bench
 .include $ROOT/benches/include/dut.sp
 .include $ROOT/benches/include/code.sp
 
-vsp sp  0 dc 2.5 ac 0.5     sin(2.5 0 5meg)
-vsn sn  0 dc 2.5 ac 0.5 180 sin(2.5 0 5meg)
+vsp sp  0 dc 2.5 sin(2.5 {amplitude/2}  5meg)
+vsn sn  0 dc 2.5 sin(2.5 {-amplitude/2} 5meg)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 0
+vpd spd 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -28,15 +34,22 @@ vpd spd 0 0
 set num_threads=1
 save v(sp) v(sn) v(outp) v(outn)
 
-* drive for 1 Vpp
-ac lin 1 5e6 5e6
-let gain = mag((v(outp) - v(outn)) / (v(sp) - v(sn)))
-let peak = 0.25 / gain[0]
+* gain at 30 mV
+stop when time > 0.8u
+tran 1n 1.8u 0 1n
+let outdiff = v(outp) - v(outn)
+let indiff = v(sp) - v(sn)
+meas tran outswing pp outdiff from=0.6u to=0.8u
+meas tran inswing pp indiff from=0.6u to=0.8u
+
+* 1 Vpp drive
+let peak = 0.25 * inswing / outswing
 let trough = -peak
 alter @vsp[sin] = [ 2.5 $&peak 5meg ]
 alter @vsn[sin] = [ 2.5 $&trough 5meg ]
+delete all
+resume
 
-tran 1n 1.2u 0.4u 1n
 linearize v(outp) v(outn)
 wrdata hd3.txt v(outp) - v(outn)
 .endc

@@ -2,8 +2,10 @@ Nagvara noise bench
 * ============================================================================
 * noise.sp  Input-referred noise at 5 MHz
 * ============================================================================
-* One source drives the differential input through ideal halves, and the
-* 50 ohm source resistors are noiseless, so the figure is the IP's own.
+* One source drives the differential input through ideal halves, so the
+* input-referred density is that of the differential input. The 50 ohm
+* source resistors are noiseless and the figure is the IP's own. The CMFB
+* loop is broken in DC as cmbreak.sp describes.
 
 .include $ROOT/spice/vga.spice
 .param code=0
@@ -12,8 +14,23 @@ Nagvara noise bench
 * Pins
 * ----------------------------------------------------------------------------
 
-.include $ROOT/benches/include/dut.sp
 .include $ROOT/benches/include/code.sp
+.include $ROOT/benches/include/cmbreak.sp
+
+vvcc vcc 0 {vdd}
+rc0  s0  code0 1k
+rc1  s1  code1 1k
+rc2  s2  code2 1k
+rc3  s3  code3 1k
+rc4  s4  code4 1k
+rc5  s5  code5 1k
+rpd  spd pd    1k
+
+xdut inp inn outp outn code0 code1 code2 code3 code4 code5 pd cmout cmin
++ vcc 0 vga_core
+cbrk cmout cmin {close_farad}
+cldp outp 0 2p
+cldn outn 0 2p
 
 vdm dm  0 dc 0 ac 1
 vcm cm  0 dc 2.5
@@ -21,7 +38,7 @@ esp sp  cm dm 0 0.5
 esn sn  cm dm 0 -0.5
 rsp sp  inp 50 noisy=0
 rsn sn  inn 50 noisy=0
-vpd spd 0 0
+vpd spd 0 pwl(0 {pdstart} 50n {pdstart} 51n 0)
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -29,6 +46,24 @@ vpd spd 0 0
 
 .control
 set num_threads=1
+
+* wake with the loop closed
+save v(cmin) v(cmout)
+tran 2n 2u
+let settled = v(cmin)[length(v(cmin)) - 1]
+alterparam cmguess = $&settled
+alterparam hold_ohm = 1m
+alterparam hold_henry = 1e9
+alterparam close_ohm = 1e12
+alterparam close_farad = 1
+alterparam pdstart = 0
+reset
+
+* residual of the DC break
+op
+let cm_error_mv = (v(cmout) - v(cmin)) * 1e3
+echo "cm_error_mv = $&cm_error_mv"
+destroy all
 
 noise v(outp, outn) vdm lin 1 5e6 5e6
 setplot noise1

@@ -2,6 +2,7 @@ Nagvara power bench
 * ============================================================================
 * power.sp  Supply power, active, from a transient
 * ============================================================================
+* The IP wakes at 50 ns and the supply power is averaged over 1.5 us to 2 us.
 
 .include $ROOT/spice/vga.spice
 .param code=0
@@ -17,7 +18,7 @@ vsp sp  0 dc 2.5
 vsn sn  0 dc 2.5
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 0
+vpd spd 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -27,9 +28,9 @@ vpd spd 0 0
 set num_threads=1
 save v(vcc) i(vvcc)
 
-tran 1n 0.4u
+tran 1n 2u
 let supply = -v(vcc) * i(vvcc)
-meas tran average avg supply from=0.2u to=0.4u
+meas tran average avg supply from=1.5u to=2u
 let power_mw = average * 1e3
 echo "power_mw = $&power_mw"
 .endc

@@ -2,11 +2,16 @@ Nagvara vce bench
 * ============================================================================
 * vce.sp  Largest npn collector-emitter voltage in every state
 * ============================================================================
-* Codes 0 and 63 at input common modes 2.4 V and 2.6 V, each powered down,
-* through the pd edges, at rest, at 1 Vpp output and at 1.2 Vpp input.
+* One transient for each of codes 0 and 63 and input common modes 2.4 V and
+* 2.6 V. Each runs powered down, through the falling pd edge, at rest, with a
+* 1 Vpp differential output tone, with a 1.2 Vpp differential input tone and
+* through the rising pd edge. The run's supply and temperature come from the
+* row. Every npn of the netlist is watched. A short transient with a 30 mV
+* tone first gives the gain that sets the 1 Vpp drive, since ngspice finds
+* no awake operating point of the whole IP yet.
 
 .include $ROOT/spice/vga.spice
-.param code=0 common=2.5 output_drive=0.03 input_drive=0.6 pdlevel=1
+.param code=0 common=2.5 output_drive=0.03 input_drive=0.6 tone_start=1.2u
 
 * ----------------------------------------------------------------------------
 * Pins
@@ -18,18 +23,18 @@ Nagvara vce bench
 * Tones by sources in series: 1 Vpp output from 1.2 us, 1.2 Vpp input from
 * 1.6 us, none from 2.0 us. Each starts at a whole period, so the sum stays
 * continuous.
-vcom cm  0   dc {common} ac 0.5
-vsp1 sp1 cm  dc 0 sin(0 {output_drive/2}                 5meg 1.2u)
+vcom cm  0   dc {common}
+vsp1 sp1 cm  dc 0 sin(0 {output_drive/2}                 5meg {tone_start})
 vsp2 sp2 sp1 dc 0        sin(0 {(input_drive - output_drive)/2} 5meg 1.6u)
 vsp3 sp  sp2 dc 0        sin(0 {-input_drive/2}                 5meg 2.0u)
-vsn1 sn1 cm  dc 0 ac 1 180 sin(0 {-output_drive/2}      5meg 1.2u)
+vsn1 sn1 cm  dc 0 sin(0 {-output_drive/2}                5meg {tone_start})
 vsn2 sn2 sn1 dc 0        sin(0 {(output_drive - input_drive)/2} 5meg 1.6u)
 vsn3 sn  sn2 dc 0        sin(0 {input_drive/2}                  5meg 2.0u)
 rsp  sp  inp 50
 rsn  sn  inn 50
 
 * powered down until 200 ns and again from 2.1 us
-vpd spd 0 pwl(0 {vdd*pdlevel} 200n {vdd*pdlevel} 201n 0 2.1u 0 2.101u {vdd})
+vpd spd 0 pwl(0 {vdd} 200n {vdd} 201n 0 2.1u 0 2.101u {vdd})
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -39,7 +44,7 @@ vpd spd 0 pwl(0 {vdd*pdlevel} 200n {vdd*pdlevel} 201n 0 2.1u 0 2.101u {vdd})
 set num_threads=1
 save v(sp) v(sn)
 * saves written by python3 -m nagvara.netlist
-save v(outn) v(outp) v(vcc) v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.ln) v(xdut.xcore.lp) v(xdut.xcore.n0) v(xdut.xcore.p0) v(xdut.xcore.vcm) v(xdut.xcore.xbias.chainhigh) v(xdut.xcore.xbias.chainlow) v(xdut.xcore.xbias.degen) v(xdut.xcore.xbias.left) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.quadbase) v(xdut.xcore.xbias.right) v(xdut.xcore.xbias.shielded) v(xdut.xcore.xbias.shift) v(xdut.xcore.xbias.vcbref) v(xdut.xcore.xinbuf.collector_n) v(xdut.xcore.xinbuf.collector_p) v(xdut.xcore.xoutbuf.cn) v(xdut.xcore.xoutbuf.cp) v(xdut.xcore.xpairs.e0) v(xdut.xcore.xpairs.e1) v(xdut.xcore.xpairs.e10) v(xdut.xcore.xpairs.e11) v(xdut.xcore.xpairs.e12) v(xdut.xcore.xpairs.e13) v(xdut.xcore.xpairs.e14) v(xdut.xcore.xpairs.e15) v(xdut.xcore.xpairs.e2) v(xdut.xcore.xpairs.e3) v(xdut.xcore.xpairs.e4) v(xdut.xcore.xpairs.e5) v(xdut.xcore.xpairs.e6) v(xdut.xcore.xpairs.e7) v(xdut.xcore.xpairs.e8) v(xdut.xcore.xpairs.e9)
+save v(outn) v(outp) v(vcc) v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.ln) v(xdut.xcore.lp) v(xdut.xcore.n0) v(xdut.xcore.p0) v(xdut.xcore.vcm) v(xdut.xcore.xbias.degen) v(xdut.xcore.xbias.left) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.quadbase) v(xdut.xcore.xbias.right) v(xdut.xcore.xbias.shielded) v(xdut.xcore.xbias.shift) v(xdut.xcore.xinbuf.collector_n) v(xdut.xcore.xinbuf.collector_p) v(xdut.xcore.xoutbuf.cn) v(xdut.xcore.xoutbuf.cp) v(xdut.xcore.xpairs.e0) v(xdut.xcore.xpairs.e1) v(xdut.xcore.xpairs.e10) v(xdut.xcore.xpairs.e11) v(xdut.xcore.xpairs.e12) v(xdut.xcore.xpairs.e13) v(xdut.xcore.xpairs.e14) v(xdut.xcore.xpairs.e15) v(xdut.xcore.xpairs.e2) v(xdut.xcore.xpairs.e3) v(xdut.xcore.xpairs.e4) v(xdut.xcore.xpairs.e5) v(xdut.xcore.xpairs.e6) v(xdut.xcore.xpairs.e7) v(xdut.xcore.xpairs.e8) v(xdut.xcore.xpairs.e9)
 * end of saves
 let vce_max_v = 0
 let run = 0
@@ -48,20 +53,23 @@ while run < 4
   let common_now = 2.4 + 0.2 * floor(run / 2)
   alterparam code = $&code_now
   alterparam common = $&common_now
-  alterparam pdlevel = 0
+  alterparam output_drive = 0.03
+  alterparam tone_start = 0
   reset
-  ac lin 1 5e6 5e6
-  let gain = mag((v(outp) - v(outn)) / (v(sp) - v(sn)))
-  let drive = 0.5 / gain[0]
-  destroy
+  tran 1n 1u
+  let outdiff = v(outp) - v(outn)
+  let indiff = v(sp) - v(sn)
+  meas tran outswing pp outdiff from=0.6u to=1u
+  meas tran inswing pp indiff from=0.6u to=1u
+  let drive = 0.5 * inswing / outswing
 
   alterparam output_drive = $&drive
-  alterparam pdlevel = 1
+  alterparam tone_start = 1.2e-6
   reset
   tran 1n 2.5u 0 1n
 
 * probes written by python3 -m nagvara.netlist
-  let worst = vector(50)
+  let worst = vector(48)
   let worst[0] = vecmax(v(vcc) - v(xdut.xcore.vcm))
   let worst[1] = vecmax(v(vcc) - v(xdut.xcore.xinbuf.collector_n))
   let worst[2] = vecmax(v(vcc) - v(xdut.xcore.xinbuf.collector_p))
@@ -101,17 +109,15 @@ while run < 4
   let worst[36] = vecmax(v(xdut.xcore.ln) - v(xdut.xcore.lp))
   let worst[37] = vecmax(v(xdut.xcore.lp) - v(xdut.xcore.cb))
   let worst[38] = vecmax(v(xdut.xcore.lp) - v(xdut.xcore.ln))
-  let worst[39] = vecmax(v(xdut.xcore.xbias.chainlow))
-  let worst[40] = vecmax(v(xdut.xcore.xbias.left))
-  let worst[41] = vecmax(v(xdut.xcore.xbias.pgate) - v(xdut.xcore.xbias.shift))
-  let worst[42] = vecmax(v(xdut.xcore.xbias.quadbase) - v(xdut.xcore.xbias.left))
-  let worst[43] = vecmax(v(xdut.xcore.xbias.right) - v(xdut.xcore.xbias.degen))
-  let worst[44] = vecmax(v(xdut.xcore.xbias.shielded) - v(xdut.xcore.xbias.right))
-  let worst[45] = vecmax(v(xdut.xcore.xbias.vcbref) - v(xdut.xcore.xbias.chainhigh))
-  let worst[46] = vecmax(v(xdut.xcore.xinbuf.collector_n) - v(xdut.xcore.n0))
-  let worst[47] = vecmax(v(xdut.xcore.xinbuf.collector_p) - v(xdut.xcore.p0))
-  let worst[48] = vecmax(v(xdut.xcore.xoutbuf.cn) - v(outn))
-  let worst[49] = vecmax(v(xdut.xcore.xoutbuf.cp) - v(outp))
+  let worst[39] = vecmax(v(xdut.xcore.xbias.left))
+  let worst[40] = vecmax(v(xdut.xcore.xbias.pgate) - v(xdut.xcore.xbias.shift))
+  let worst[41] = vecmax(v(xdut.xcore.xbias.quadbase) - v(xdut.xcore.xbias.left))
+  let worst[42] = vecmax(v(xdut.xcore.xbias.right) - v(xdut.xcore.xbias.degen))
+  let worst[43] = vecmax(v(xdut.xcore.xbias.shielded) - v(xdut.xcore.xbias.right))
+  let worst[44] = vecmax(v(xdut.xcore.xinbuf.collector_n) - v(xdut.xcore.n0))
+  let worst[45] = vecmax(v(xdut.xcore.xinbuf.collector_p) - v(xdut.xcore.p0))
+  let worst[46] = vecmax(v(xdut.xcore.xoutbuf.cn) - v(outn))
+  let worst[47] = vecmax(v(xdut.xcore.xoutbuf.cp) - v(outp))
 * end of probes
   let case_max = vecmax(worst)
   echo "case code $&code_now common $&common_now vce $&case_max"

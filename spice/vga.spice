@@ -31,42 +31,8 @@ xoutbuf lp ln outp outn vbn pdb vcc gnd                         vga_outbuf
 xcmfb   outp outn vcm vbn pd cmout vcc gnd                      vga_cmfb
 
 * wire loads
-* Estimates until the array is drawn: 15 fF a tap between ladder and array,
-* 60 fF on the collector buses, 40 fF on the load nodes, 30 fF on bias lines.
-cwp0  p0  gnd 15f
-cwn0  n0  gnd 15f
-cwp1  p1  gnd 15f
-cwn1  n1  gnd 15f
-cwp2  p2  gnd 15f
-cwn2  n2  gnd 15f
-cwp3  p3  gnd 15f
-cwn3  n3  gnd 15f
-cwp4  p4  gnd 15f
-cwn4  n4  gnd 15f
-cwp5  p5  gnd 15f
-cwn5  n5  gnd 15f
-cwp6  p6  gnd 15f
-cwn6  n6  gnd 15f
-cwp7  p7  gnd 15f
-cwn7  n7  gnd 15f
-cwp8  p8  gnd 15f
-cwn8  n8  gnd 15f
-cwp9  p9  gnd 15f
-cwn9  n9  gnd 15f
-cwp10 p10 gnd 15f
-cwn10 n10 gnd 15f
-cwp11 p11 gnd 15f
-cwn11 n11 gnd 15f
-cwp12 p12 gnd 15f
-cwn12 n12 gnd 15f
-cwp13 p13 gnd 15f
-cwn13 n13 gnd 15f
-cwp14 p14 gnd 15f
-cwn14 n14 gnd 15f
-cwp15 p15 gnd 15f
-cwn15 n15 gnd 15f
-cwca  ca  gnd 60f
-cwcb  cb  gnd 60f
+* Estimates for the blocks not yet drawn: 40 fF on the load nodes, 30 fF on
+* bias lines. The drawn pair array brings its own.
 cwlp  lp  gnd 40f
 cwln  ln  gnd 40f
 cwvbt vbt gnd 30f
