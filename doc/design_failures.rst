@@ -170,3 +170,71 @@ vcb while the load nodes are still at vcc. The output followers reach
 At ss, 3.15 V and -20 C the row gives 1.796 V at code 0 before and after,
 which the sink does not move. At ff, 3.45 V and 85 C it falls from
 1.818 V to 1.552 V and is met.
+
+11 Whole IP: powered-down operating point
+-----------------------------------------
+
+With the ladder tops, collector buses, cascode base and outputs tied in
+power-down, the whole-IP .op at tt, -20 C, 3.15 V still went through
+gmin and source stepping to the transient fallback. A .nodeset on groups
+of nodes, taken from the solved point, showed two causes. The gate line
+pref of the fixed PMOS load part was held only by its own diode-connected
+device at zero current, and a nodeset on pref alone made the .op converge.
+It is now tied to vcc by a PMOS on pdb. The output followers then still
+failed through their self-heating nodes ("temperature limiting function
+received NaN"), and a nodeset on their two thermal nodes alone made the
+.op converge. Tying the outputs to vcc through weak 1/5 um devices in place
+of 2/0.45 um ones, so that no Newton step can drive a large current
+through the followers, lets source stepping finish there. In the scratch
+runs of this change the .op converges with no stepping at the three
+locked corners and through source stepping at tt, -20 C, 3.15 V, but at
+tt, -20 C, 3.45 V it still needs the transient fallback, which affects the
+vce runs at that supply. PMOS ties on the CMFB tail and mirror nodes were
+tried as well. They made the tt, 27 C .op fail, so they were taken out.
+
+12 Bias: cascode base against the supply
+----------------------------------------
+
+vcb came from a VBE chain referred to ground and sat at 2.60 V at every
+supply, so at 3.45 V the cascodes saw vcc - X, about 1.65 V, while the load
+nodes were still at vcc at wake. vcb is now vcc less the drop of the 25 uA
+PTAT replica current in 23 kOhm of rppd, buffered by the existing PMOS
+follower pair. X then moves 1 V/V with the supply and its temperature
+coefficient nearly cancels, since the PTAT drop rises as VBE falls. The
+detector that held the tails off until vcb had come down from vcc is gone,
+because vcb now starts from the input, below its final value.
+
+13 Output follower on a clamped overload
+----------------------------------------
+
+Cold, the follower's sink cannot follow the clamped edge of a 1.2 Vpp
+overload, so the follower cuts off and its collector rises to vcc. The
+collector resistor is now 1.8 kOhm with 10 pF to vcc, which holds the
+collector through the short cut-off.
+
+14 Whole IP: awake operating point still not plain
+--------------------------------------------------
+
+An error amplifier whose output node carries a diode-connected PMOS, 1/90
+of a trim side, was built for the CMFB, so that the trim sources mirror its
+output current and the loop gain is about gm times 90 times RL. In single
+signoff sim runs of the cmfb bench on the schematic it gave 28.3 dB and
+72.7 degrees at tt and 28.5 dB and 70.8 degrees at ff, with the output
+common mode at 1.94 V and 2.15 V, but the awake .op converged there only
+after gmin stepping, and at ss it did not converge at all. With the loop
+open and the trim gates held by a source, the whole IP at tt converged at
+some trim voltages and failed at others, each failure with a NaN on an
+npn temperature node. Loop gain is therefore not the only cause, and the
+self-heating nodes (section 11) are the next suspect. The benches keep
+their transients and the DC break of the loop, and the circuit keeps the
+first CMFB amplifier.
+
+15 Pair array layout: tap line too close to the emitters
+--------------------------------------------------------
+
+In the first drawing the P tap line ran 0.23 um from the npn13G2 emitter
+pads, which broke rule M2.e and loaded each P tap with 25 fF to the pair
+emitter against 2 fF on the N taps. Both tap lines now come down on
+Metal1 stubs to Metal2 lines clear of the emitter, which balances the taps
+at about 30 fF each. Magic exits 0 after a Tcl error, so the layout target
+deletes the GDS first and checks both the log and the new GDS.

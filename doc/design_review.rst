@@ -11,7 +11,7 @@ Design review
 The plan was checked by working concrete cases through it at the worst
 corners, with the kit's parameters and no simulation. The findings, the fix
 taken and the row, bench or run that now covers each are listed in the
-following table. Cases 12 and 13 came from a second reading of the plan.
+following table. Cases 24 and 25 came from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ following table. Cases 12 and 13 came from a second reading of the plan.
      - Budget redone to 4.2 nV/rtHz at 27 C and about 4.6 at 85 C, with
        6 follower instances a side.
      - noise
-   * - 12
+   * - 24
      - 3.45 V, -20 C, input at 2.4 V, code 63. When pd falls the tails can
        turn on while the cascode base is still near vcc, so X is about
        2.58 V against pair emitters at 0.54 V and the pairs carry current
@@ -129,12 +129,119 @@ following table. Cases 12 and 13 came from a second reading of the plan.
      - vce bench, both pd edges. The row is still missed by the cascodes
        at wake and the output followers on overload, which is listed in
        signoff/pending.
-   * - 13
+   * - 25
      - Top gain, gain range and bandwidth must hold extracted, but the only
        configuration is of kind models on schematics. A drawn array with
        an LVS error or heavy tap wiring would never be measured.
      - Binding rows unmeasured
      - A kind analog configuration for vga_pairs with DRC, LVS and a layout
        fault, and the ac figures taken from the whole IP with the
-       extracted array. Not built yet, and listed in signoff/pending.
-     - signoff/pending
+       extracted array.
+     - signoff/pairs.toml (DRC, LVS, array_bandwidth, the tap-swap
+       fault) and the vga_pairs layout key in signoff/vga.toml
+
+2 Review of the first cut
+-------------------------
+
+The first cut was read as netlists and benches, and the cases below were
+worked with single ngspice runs. Each row names the run or test that now
+covers it, and says plainly where the fault is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 28 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Power-down at tt, -20 C, 3.15 V. The whole-IP operating point fails
+       because the ladder taps, pair emitters, collector buses, cascode
+       emitters, outputs and several bias nodes are held only by leakage.
+     - Blocks binding rows
+     - PMOS ties on pdb: ladder tops to the inputs (vga_inbuf), ca to
+       inp, cb to inn, vcb to inp and pref to vcc (vga_load), outputs to
+       vcc through weak 1/5 um devices (vga_outbuf); pulls on kickpath,
+       shift and vcm (vga_bias). The pair emitters are held by the pairs'
+       own base-emitter diodes, since bases and collectors are tied.
+     - Powered-down .op at the three locked corners with no fallback
+       (design failures, section 11). At tt, -20 C, 3.45 V it still
+       needs the transient fallback.
+   * - 13
+     - Awake, CMFB loop closed: no operating point.
+     - Blocks .ac and .noise, and CI time
+     - Not fixed. A lower-gain error amplifier was tried and did not give
+       the whole IP a plain operating point in the runs made. The benches
+       keep their transients and the DC break of the loop.
+     - Listed in signoff/pending as cmfb-dc-state
+   * - 14
+     - vce at ss, -20 C, 3.15 V, 1.2 Vpp input: the output followers reach
+       1.78 V to 1.80 V.
+     - Breaks a binding row
+     - Collector resistor 1.8 kOhm bypassed to vcc by 10 pF.
+     - vce
+   * - 15
+     - vce at 3.45 V at wake: the cascodes reach 1.65 V, because vcb is
+       2.60 V at every supply.
+     - Breaks a binding row
+     - vcb is made as vcc less a PTAT drop (23 kOhm at 25 uA), so X follows
+       the supply at 1 V/V and sits at about 1.94 V at ff, 3.45 V.
+     - vce
+   * - 16
+     - startup passes a core that never starts, wake is measured against
+       its own final, and 5 of 8 mutants of the measurement code survive.
+     - Passes a broken design
+     - startup needs an absolute core level (0.1 V across the PTAT
+       resistor) and equal finals in both runs; wake needs the output
+       before pd falls 20 dB below final and a steady final window; hd3
+       refuses out_vpp outside 1 Vpp within 3 %.
+     - tests/test_startup.py, test_wake.py, test_spacing.py and
+       test_post.py. Every listed mutant was applied by hand to a copy
+       and was killed by at least one test.
+   * - 17
+     - CI takes 42 to 51 minutes on 8 cores.
+     - CI time
+     - Depends on case 13. sleep now runs 0.6 us from its operating point.
+     - The CI duration in the README
+   * - 18
+     - The leaf schematics are written by a Python schematic writer.
+     - Style
+     - The writer and its test are gone and the .sch files are the source.
+       The redraw with wires is still to come.
+     - Listed in signoff/pending as schematics-drawn
+   * - 19
+     - Metal in series with the ladder current at a tap joint adds to a
+       60 Ohm segment.
+     - Costs margin
+     - Kelvin taps in the drawn array: each tap is one Metal2 line that
+       carries only base current.
+     - lvs and array_bandwidth in signoff/pairs.toml
+   * - 20
+     - Powered down with vcb held near vcc and the cascode emitters tied to
+       the inputs, the cascodes conduct from vcc.
+     - Breaks a binding row
+     - vcb is tied to inp, the input of its bus xn, in power-down.
+     - sleep
+   * - 21
+     - An HV nmos tie has too little gate drive at 3.15 V and a 2.6 V
+       input; a pull-down on the outputs forward-biases the followers.
+     - Breaks the DC state
+     - Every tie is a PMOS on pdb, and the outputs go to vcc.
+     - Powered-down .op at every corner
+   * - 22
+     - The output common mode spans 0.45 V over the corners, and 20 dB of
+       CMFB gain leaves 21 mV of error.
+     - Other
+     - Port range 1.7 V to 2.2 V. The CMFB gain is unchanged while case
+       13 is open.
+     - cmfb
+   * - 23
+     - Wake at ss, -20 C, 3.45 V with vcb at +0.5 V/V: the cascode reaches
+       1.67 V while the load nodes still sit at vcc.
+     - Breaks a binding row
+     - X follows the supply at 1 V/V from vcc less a PTAT drop, so the
+       cascode sees at most about VBE plus 0.57 V at wake.
+     - vce at 3.45 V, -20 C
+

@@ -21,32 +21,35 @@ every current off between transmit bursts.
 
 ## 1 Results
 
-The following table gives the figures of the CI run of 2026-12-23 on a clean
-clone (`.ci/run`, commit 958e5c5), which took 55 minutes on 8 cores and so
-exceeds the 30-minute aim. Every figure comes from the schematic netlists
-with estimated wire loads, and is the worst over the three locked corners
-(tt_3v30_27c, ss_3v15_m20c, ff_3v45_85c) unless the row names fewer. The
-run ended in SIGNOFF OPEN with 15 of 25 rows passed. The open rows are in
-signoff/pending.
+The following table gives the figures of the sign-off run of 2026-12-23
+(`make signoff` on commit c8b7c35; the final commit changes only documents,
+the tool check of .ci/run and signoff/pending). The whole-IP figures come from the schematic
+netlists with the extracted pair array (capacitance only) and estimated wire
+loads on the other blocks. Each is the worst over the three locked corners
+(tt_3v30_27c, ss_3v15_m20c, ff_3v45_85c) unless the row names fewer. The run
+of signoff/pairs.toml ended in SIGNOFF PASS. The run of signoff/vga.toml took
+about 60 minutes on 8 cores, twice the 30-minute aim, and its open rows are
+in signoff/pending with their figures and reasons.
 
 | Row | Limit | Result |
 |---|---|---|
 | gain_top | at least 18 dB | 24.10 dB (ss) |
 | gain_range | at least 12 dB | 13.28 dB (ss) |
-| bandwidth | at least 40 MHz | 110 MHz (ss) |
-| monotonic | at most 0 dB | -0.099 dB (tt) |
+| bandwidth | at least 40 MHz | 101 MHz (ss) |
+| monotonic | at most 0 dB | -0.108 dB (ss) |
 | spacing | at most 2.5 kT/q | 2.45 kT/q (ff) |
-| hd3_top, hd3_mid, hd3_bottom | at most -45 dBc | -49.4, -57.7, -60.1 dBc |
-| noise | at most 5 nV/rtHz | 4.59 nV/rtHz (ff) |
-| power | at most 23 mW | 18.75 mW (tt, code 0) |
-| sleep | at most 2 uA | 0.010 uA (ff) |
-| wake | at most 1 us | 0.47 us (ss) |
+| hd3_top, hd3_mid, hd3_bottom | at most -45 dBc | -49.4 (ss), -57.6 (ff), -59.8 dBc (ss) |
+| noise | at most 5 nV/rtHz | 4.59 nV/rtHz (ff), no value at tt |
+| power | at most 23 mW | 18.67 mW (tt, code 0) |
+| sleep | at most 2 uA | 0.005 uA (ff) |
+| wake | at most 1 us | 0.445 us (ss) |
 | function | at least 12 dB | 13.22 dB (ss) |
 | function_ramp, function_ramp_span | at most 0 dB, at least 12 dB | -0.112 dB, 13.27 dB (tt) |
-| cmfb_stability | at least 45 deg | 70.2 deg (tt), 74.1 deg (ss), no value at ff |
-| startup | at most 1 us | 0.071 us (tt), 0.059 us (ff), no value at ss |
-| vce | at most 1.6 V | missed, 1.80 V (ss, -20 C, 3.15 V), two runs with no value |
-| mismatch rows | as above | 1 to 4 of 20 samples with no value |
+| cmfb_stability | at least 45 deg | 74.1 deg (ss), 68.2 deg (ff), no value at tt |
+| startup | at most 1 us | 0.065 us (tt), 0.054 us (ff), no value at ss |
+| vce | at most 1.6 V | 1.58 V (ss, -20 C, 3.15 V) in the five runs that converge; seven of twelve give no value or a nonsense figure |
+| array_bandwidth (extracted array alone) | at least 40 MHz | 2342 MHz (ss) |
+| mismatch rows | as above | 18 to 20 of 20 samples give no value |
 | model rows | | not built yet |
 
 ## 2 Use
@@ -60,14 +63,17 @@ and the tests and the whole sign-off run with
 
     make check
 
-`make check` netlists the eight leaf cells from their xschem schematics, runs
-the measurement tests (pytest), runs `signoff run signoff/vga.toml` and prints
-signoff/pending. CI runs the same through `.ci/run`, which installs what it
+`make check` netlists the eight leaf cells from their xschem schematics, draws
+the pair array from its Magic script, runs the measurement tests (pytest),
+runs `signoff run signoff/pairs.toml` (the drawn array: DRC, LVS and its own
+row) and `signoff run signoff/vga.toml` (the whole IP, with the extracted
+array), and prints signoff/pending. CI runs the same through `.ci/run`, which installs what it
 needs first.
 
 ## 3 Tools
 
-The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`,
+The project needs ngspice 45, xschem, Magic, KLayout, Netgen, the IHP SG13G2
+kit under `$PDK_ROOT`,
 Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command
 installed on the project's machines. `signoff` judges every row of the
 specification at the three locked corners and in mismatch samples. Its last
@@ -83,8 +89,9 @@ The project is laid out as in the following table.
 |---|---|
 | xschem/ | the eight leaf cells, schematic and symbol each |
 | spice/vga.spice | the top cell `vga` and its open-loop twin `vga_core` |
+| layout/ | the Magic script that draws the pair array, and its plot script |
 | benches/ | one ngspice deck a bench, and the pin harness they share |
 | nagvara/ | measurements that ngspice's meas cannot make |
-| tests/ | tests of those measurements on signals of known answer |
+| tests/ | tests of those measurements on signals of known answer, and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the design review, the notes on design failures and the array layout plot (made by `make layout-png`) |
