@@ -53,6 +53,40 @@ signoff-pairs: netlists layout
 	signoff run signoff/pairs.toml
 
 # ----------------------------------------------------------------------------
+# Corner crossings
+# ----------------------------------------------------------------------------
+# Each block's shortest bench once at each crossing, run outside CI.
+
+CROSS_CORNERS  := ss_3v15_85c ff_3v45_m20c ff_3v15_85c ff_3v45_85c_rwcs ss_3v15_m20c_rbcs
+# longest bench first, so that four runs stay busy to the end
+CROSS_BENCHES  := spacing:spacing wake:wake hd3:hd3_top power:power sleep:sleep
+CROSS_RUNS     := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(firstword $(subst :, ,$(bench))).$(corner).rc))
+CROSS_AT_wake  := --at code=0
+CROSS_AT_hd3   := --at code=0
+CROSS_AT_power := --at code=0
+
+.PHONY: crossings crossing-runs
+
+# The runs are started afresh each time, so no .rc of an earlier run is kept.
+crossings: netlists layout
+	rm -rf build/crossings
+	$(MAKE) -j4 crossing-runs
+	python3 -m nagvara.crossings --dir build/crossings --out build/crossings/summary.md \
+	  --benches $(CROSS_BENCHES) --corners $(CROSS_CORNERS)
+
+crossing-runs: $(CROSS_RUNS)
+
+# A run records its exit status and time and never stops make, so every
+# crossing is run and the summary judges them all.
+build/crossings/%.rc:
+	@mkdir -p $(@D)
+	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); start=$$(date +%s); \
+	echo "crossing $$bench at $$corner"; \
+	signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	  $(CROSS_AT_$(firstword $(subst ., ,$*))) --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	status=$$?; echo $$(( $$(date +%s) - start )) > build/crossings/$*.seconds; echo $$status > $@
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 

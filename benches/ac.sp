@@ -18,9 +18,10 @@ Nagvara ac bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
+.include $ROOT/benches/include/supply.sp
 
 * 4 mV at 1 MHz and 1 mV at every other tone, peak differential
-bsp sp 0 v = 2.5
+bsp sp lift v = 2.5
 + + 0.002*sin(1e6*2*pi*time)
 + + 0.0005*sin(10e6*2*pi*time)
 + + 0.0005*sin(20e6*2*pi*time)
@@ -33,7 +34,7 @@ bsp sp 0 v = 2.5
 + + 0.0005*sin(200e6*2*pi*time)
 + + 0.0005*sin(250e6*2*pi*time)
 + + 0.0005*sin(320e6*2*pi*time)
-bsn sn 0 v = 2.5
+bsn sn lift v = 2.5
 + - 0.002*sin(1e6*2*pi*time)
 + - 0.0005*sin(10e6*2*pi*time)
 + - 0.0005*sin(20e6*2*pi*time)
@@ -48,7 +49,7 @@ bsn sn 0 v = 2.5
 + - 0.0005*sin(320e6*2*pi*time)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 100n {vdd} 101n 0)
 
 * code 0, then 63 from 2 us
 vc0 s0 0 pwl(0 0 2u 0 2.001u {vdd})

@@ -16,12 +16,13 @@ Nagvara codes bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
+.include $ROOT/benches/include/supply.sp
 
-vsp sp  0 dc 2.5 sin(2.5 0.01  20meg)
-vsn sn  0 dc 2.5 sin(2.5 -0.01 20meg)
+vsp sp  lift dc 2.5 sin(2.5 0.01  20meg)
+vsn sn  lift dc 2.5 sin(2.5 -0.01 20meg)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 100n {vdd} 101n 0)
 
 * binary count, 75 ns a code
 vc0 s0 0 pulse(0 {vdd} 1075n 1n 1n 74n 150n)

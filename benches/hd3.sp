@@ -18,13 +18,14 @@ Nagvara hd3 bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
+.include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/code.sp
 
-vsp sp  0 dc 2.5 sin(2.5 {amplitude/2}  5meg)
-vsn sn  0 dc 2.5 sin(2.5 {-amplitude/2} 5meg)
+vsp sp  lift dc 2.5 sin(2.5 {amplitude/2}  5meg)
+vsn sn  lift dc 2.5 sin(2.5 {-amplitude/2} 5meg)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 50n {vdd} 51n 0)
 
 * ----------------------------------------------------------------------------
 * Analysis

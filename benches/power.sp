@@ -12,13 +12,14 @@ Nagvara power bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
+.include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/code.sp
 
-vsp sp  0 dc 2.5
-vsn sn  0 dc 2.5
+vsp sp  lift dc 2.5
+vsn sn  lift dc 2.5
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 50n {vdd} 51n 0)
 
 * ----------------------------------------------------------------------------
 * Analysis

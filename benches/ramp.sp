@@ -13,12 +13,13 @@ Nagvara ramp bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
+.include $ROOT/benches/include/supply.sp
 * 20 mV peak differential, small enough to stay linear at code 0
-vsp sp  0 dc 2.5 sin(2.5 0.01  5meg)
-vsn sn  0 dc 2.5 sin(2.5 -0.01 5meg)
+vsp sp  lift dc 2.5 sin(2.5 0.01  5meg)
+vsn sn  lift dc 2.5 sin(2.5 -0.01 5meg)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 100n {vdd} 101n 0)
 
 * binary count, 400 ns a code
 vc0 s0 0 pulse(0 {vdd} 1.9u 1n 1n 399n 0.8u)

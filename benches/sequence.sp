@@ -12,12 +12,13 @@ Nagvara sequence bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
+.include $ROOT/benches/include/supply.sp
 * 20 mV peak differential, small enough to stay linear at code 0
-vsp sp  0 dc 2.5 sin(2.5 0.01  5meg)
-vsn sn  0 dc 2.5 sin(2.5 -0.01 5meg)
+vsp sp  lift dc 2.5 sin(2.5 0.01  5meg)
+vsn sn  lift dc 2.5 sin(2.5 -0.01 5meg)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 100n {vdd} 101n 0)
 
 * code 0 then 63, 1 ns edges
 vc0 s0 0 pwl(0 0 2u 0 2.001u {vdd})

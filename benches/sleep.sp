@@ -11,6 +11,8 @@ Nagvara sleep bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
+
+vvcc vcc 0 {vdd}
 .include $ROOT/benches/include/code.sp
 
 vsp sp  0 dc 2.5

@@ -12,12 +12,13 @@ Nagvara spacing bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
+.include $ROOT/benches/include/supply.sp
 
-vsp sp  0 dc 2.5
-vsn sn  0 dc 2.5
+vsp sp  lift dc 2.5
+vsn sn  lift dc 2.5
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 100n {vdd} 101n 0)
 
 * binary count, 100 ns a code
 vc0 s0 0 pulse(0 {vdd} 1.1u 1n 1n 99n 0.2u)

@@ -5,12 +5,13 @@ Nagvara startup bench
 * The bias block runs inside the whole IP, so every mirror, reference and
 * filter capacitor that loads it is present. The core current is read as the
 * drop across its PTAT resistor. One transient ramps the supply from 0 V to
-* its value in 10 us with pd low, the other releases pd at 0.5 us with the
-* supply steady. nagvara.post takes the later of the two settling times,
-* from the supply reaching its value and from pd falling.
+* its value in 10 us with pd low, the other ramps it in 20 ns with pd high
+* and releases pd at 0.5 us. The input common mode follows the supply.
+* nagvara.post takes the later of the two settling times, from the supply
+* reaching its value and from pd falling.
 
 .include $ROOT/spice/vga.spice
-.param start=0 asleep=0
+.param asleep=0
 
 * ----------------------------------------------------------------------------
 * Pins
@@ -19,9 +20,10 @@ Nagvara startup bench
 .include $ROOT/benches/include/code.sp
 .param code=0
 
-vvcc vcc 0 pwl(0 {vdd*start} 10u {vdd})
-vsp  sp  0 dc 2.5
-vsn  sn  0 dc 2.5
+.include $ROOT/benches/include/supply.sp
+
+vsp  sp  lift dc 2.5
+vsn  sn  lift dc 2.5
 rsp  sp  inp   50
 rsn  sn  inn   50
 rc0  s0  code0 1k
@@ -30,7 +32,7 @@ rc2  s2  code2 1k
 rc3  s3  code3 1k
 rc4  s4  code4 1k
 rc5  s5  code5 1k
-vpd  spd 0 pwl(0 {vdd*asleep} 500n {vdd*asleep} 501n 0)
+vpd  spd 0 pwl(0 0 20n {vdd*asleep} 500n {vdd*asleep} 501n 0)
 rpd  spd pd    1k
 
 xdut inp inn outp outn code0 code1 code2 code3 code4 code5 pd vcc 0 vga
@@ -45,11 +47,13 @@ cldn outn 0 2p
 set num_threads=1
 save v(vcc) v(pd) v(xdut.xcore.xbias.degen)
 
+alterparam tsupply = 10u
+reset
 tran 2n 13u
 linearize v(xdut.xcore.xbias.degen) v(vcc)
 wrdata ramp.txt v(xdut.xcore.xbias.degen) v(vcc)
 
-alterparam start = 1
+alterparam tsupply = 20n
 alterparam asleep = 1
 reset
 tran 1n 3u

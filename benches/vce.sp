@@ -5,25 +5,25 @@ Nagvara vce bench
 * One transient for each of codes 0 and 63 and input common modes 2.4 V and
 * 2.6 V. Each runs powered down, through the falling pd edge, at rest, with a
 * 1 Vpp differential output tone, with a 1.2 Vpp differential input tone and
-* through the rising pd edge. The run's supply and temperature come from the
-* row. Every npn of the netlist is watched. A short transient with a 30 mV
-* tone first gives the gain that sets the 1 Vpp drive, since ngspice finds
-* no awake operating point of the whole IP yet.
+* through the rising pd edge. The record starts at 150 ns, after the supply
+* ramp. Every npn of the netlist is watched. A short transient with a 30 mV
+* tone first gives the gain that sets the 1 Vpp drive.
 
 .include $ROOT/spice/vga.spice
-.param code=0 common=2.5 output_drive=0.03 input_drive=0.6 tone_start=1.2u
+.param code=0 output_drive=0.03 input_drive=0.6 tone_start=1.2u
 
 * ----------------------------------------------------------------------------
 * Pins
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
+.include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/code.sp
 
 * Tones by sources in series: 1 Vpp output from 1.2 us, 1.2 Vpp input from
 * 1.6 us, none from 2.0 us. Each starts at a whole period, so the sum stays
 * continuous.
-vcom cm  0   dc {common}
+vcom cm  lift dc {common}
 vsp1 sp1 cm  dc 0 sin(0 {output_drive/2}                 5meg {tone_start})
 vsp2 sp2 sp1 dc 0        sin(0 {(input_drive - output_drive)/2} 5meg 1.6u)
 vsp3 sp  sp2 dc 0        sin(0 {-input_drive/2}                 5meg 2.0u)
@@ -34,7 +34,7 @@ rsp  sp  inp 50
 rsn  sn  inn 50
 
 * powered down until 200 ns and again from 2.1 us
-vpd spd 0 pwl(0 {vdd} 200n {vdd} 201n 0 2.1u 0 2.101u {vdd})
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 200n {vdd} 201n 0 2.1u 0 2.101u {vdd})
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -66,7 +66,7 @@ while run < 4
   alterparam output_drive = $&drive
   alterparam tone_start = 1.2e-6
   reset
-  tran 1n 2.5u 0 1n
+  tran 1n 2.5u 150n 1n
 
 * probes written by python3 -m nagvara.netlist
   let worst = vector(48)

@@ -12,14 +12,15 @@ Nagvara wake bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/dut.sp
+.include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/code.sp
 
 * 20 mV peak differential, small enough to stay linear at code 0
-vsp sp  0 dc 2.5 sin(2.5 0.01  5meg)
-vsn sn  0 dc 2.5 sin(2.5 -0.01 5meg)
+vsp sp  lift dc 2.5 sin(2.5 0.01  5meg)
+vsn sn  lift dc 2.5 sin(2.5 -0.01 5meg)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 pwl(0 {vdd} 500n {vdd} 501n 0)
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 500n {vdd} 501n 0)
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -238,3 +238,58 @@ emitter against 2 fF on the N taps. Both tap lines now come down on
 Metal1 stubs to Metal2 lines clear of the emitter, which balances the taps
 at about 30 fF each. Magic exits 0 after a Tcl error, so the layout target
 deletes the GDS first and checks both the log and the new GDS.
+
+16 Pair array: emitters held by leakage in power-down
+-----------------------------------------------------
+
+In power-down the pair bases sit at the input common mode through the
+ladders while the tails are off, so the sixteen emitters were held only by
+junction leakage. Each emitter is now tied to its own P tap by an
+sg13_hv_pmos (w = 2 um, l = 0.45 um) on pdb. The switches are drawn as one
+column beside the pins, the same for every row. ``make signoff-pairs`` on the
+extracted array gave SIGNOFF PASS, with array_bandwidth of 2331 MHz at ss.
+
+17 Whole IP: powered-down operating point with mismatch
+-------------------------------------------------------
+
+With the kit's mismatch models the powered-down .op still failed in
+nearly every sample. Scratch runs at tt with one model group drawn at a
+time showed that resistor or npn mismatch alone is enough, and MOS or
+capacitor mismatch alone is not. Drawing the npn mismatch in one cell at
+a time pointed at vga_inbuf, whose cascode emitters (collector_p and
+collector_n) sat at 2.97 V, held only by junction leakage. A further
+search of the solved point found three more such nodes: nref of the load
+reference (0.13 V), and the CMFB tail (2.67 V) and mirror (3.30 V). The
+CMFB tail and mirror are now tied to vcc by PMOS on pdb and nref to ground
+by an NMOS on pd, at no supply current.
+
+The cascode emitters are not tied yet. A PMOS from each to vcc put vcc
+less the falling follower emitter across the follower as pd rose (1.84 V
+at 3.45 V in the vce bench). A PMOS to its input instead avoids that, but
+with either tie the awake .op of the noise and cmfb benches, with the
+loop broken in DC, no longer converged at ss. A scratch copy of the noise
+run at ss without the tie, and with a .nodeset of cmout at its held
+value, gave 4.20 nV/rtHz. The ties wait for the awake operating point of
+section 14. Without the tie and without that .nodeset, the clean-clone CI
+run of 0ff0679 still found no awake .op for noise and cmfb at ss, so both
+rows now have a value at ff only.
+
+With all four nodes tied in a scratch copy, and with test resistors from
+each pair emitter to its base, the .op with every model group drawn still failed in 3 of 3 seeds.
+Turning self-heating off on every npn13G2 (selft=0, in a scratch copy
+only) made it converge in 3 of 3, and turning it off everywhere except
+the pair array did not. Even four grounded npn13G2 start with "temperature
+limiting function received NaN" and need gmin stepping, so the remaining
+failure is numerical, in the kit's npn self-heating at zero power together
+with its 10 % area draws, and does not point at another loose node.
+
+The transient benches no longer start from that point. Their sources
+begin at zero, so the first operating point of each transient is trivial,
+and the supply and the input common mode rise together in 20 ns with pd
+high (benches/include/supply.sp). The powered-down state that follows is
+the same circuit state, reached by integration. In a signoff sim run of
+the hd3 bench at tt with all 20 samples, every one of the 60 mismatch runs
+gave a value, and the codes bench gave values in all 20 samples (both
+with the cascode emitters tied to vcc). The sleep bench keeps its
+powered-down .op, which converges at the three locked corners, and so do
+the noise and cmfb benches, whose wake run sets the DC break of the loop.

@@ -164,11 +164,14 @@ covers it, and says plainly where the fault is still open.
      - PMOS ties on pdb: ladder tops to the inputs (vga_inbuf), ca to
        inp, cb to inn, vcb to inp and pref to vcc (vga_load), outputs to
        vcc through weak 1/5 um devices (vga_outbuf); pulls on kickpath,
-       shift and vcm (vga_bias). The pair emitters are held by the pairs'
-       own base-emitter diodes, since bases and collectors are tied.
-     - Powered-down .op at the three locked corners with no fallback
-       (design failures, section 11). At tt, -20 C, 3.45 V it still
-       needs the transient fallback.
+       shift and vcm (vga_bias); each pair emitter to its own P tap
+       (vga_pairs); the CMFB tail and mirror to vcc (vga_cmfb); nref to
+       ground on pd (vga_load). The input cascode emitters are still held
+       by leakage (design failures, section 17).
+     - Powered-down .op at the three locked corners (sleep). The
+       transient benches start from zero sources with a 20 ns supply
+       ramp, since with the kit's mismatch models the powered-down .op
+       still fails in most samples (design failures, sections 11 and 17).
    * - 13
      - Awake, CMFB loop closed: no operating point.
      - Blocks .ac and .noise, and CI time

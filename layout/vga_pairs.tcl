@@ -180,6 +180,57 @@ rect metal3 $column [expr {$root - 350}] $edge_right [expr {$root + 350}]
 pin cb metal3 [expr {$edge_right - 600}] [expr {$root - 350}] $edge_right [expr {$root + 350}]
 
 # ----------------------------------------------------------------------------
+# Power-down switches
+# ----------------------------------------------------------------------------
+# A column left of the pins holds one sg13_hv_pmos w=2u l=0.45u per pair,
+# from its emitter strap to its own P tap, gated by pdb. Every row has the
+# same switch in the same place, so every pair sees the same load.
+
+set switch_x    [expr {$edge_left - 3000}]
+set well_bottom [expr {$row_0 - 2000}]
+set well_top    [expr {$row_top + 1200}]
+
+# shared well, tied to vcc along its right side
+rect nwell [expr {$switch_x - 1700}] $well_bottom [expr {$switch_x + 2870}] $well_top
+rect hvnsd [expr {$switch_x + 1950}] [expr {$well_bottom + 700}] [expr {$switch_x + 2250}] [expr {$well_top - 700}]
+rect hvnsc [expr {$switch_x + 2020}] [expr {$well_bottom + 770}] [expr {$switch_x + 2180}] [expr {$well_top - 770}]
+rect metal1 [expr {$switch_x + 1970}] [expr {$well_bottom + 720}] [expr {$switch_x + 2230}] [expr {$well_top - 720}]
+pin vcc metal1 [expr {$switch_x + 1970}] [expr {$well_bottom + 720}] [expr {$switch_x + 2230}] [expr {$well_bottom + 1320}]
+
+# gate line
+rect metal1 [expr {$switch_x - 1950}] $well_bottom [expr {$switch_x - 1610}] $row_top
+pin pdb metal1 [expr {$switch_x - 1950}] $well_bottom [expr {$switch_x - 1610}] [expr {$well_bottom + 600}]
+
+for {set row 0} {$row < $pairs} {incr row} {
+    set y [row_y $row]
+
+    # source contacts at y - 830, drain contacts at y
+    rect hvpdiff [expr {$switch_x - 1000}] [expr {$y - 980}] [expr {$switch_x + 1000}] [expr {$y + 150}]
+    rect poly [expr {$switch_x - 2000}] [expr {$y - 640}] [expr {$switch_x + 1180}] [expr {$y - 190}]
+    rect pc [expr {$switch_x - 1860}] [expr {$y - 495}] [expr {$switch_x - 1700}] [expr {$y - 335}]
+    foreach middle [list [expr {$y - 830}] $y] {
+        rect hvpdc [expr {$switch_x - 930}] [expr {$middle - 80}] [expr {$switch_x + 930}] [expr {$middle + 80}]
+        rect metal1 [expr {$switch_x - 980}] [expr {$middle - 80}] [expr {$switch_x + 980}] [expr {$middle + 80}]
+    }
+
+    # source to the tap wire
+    rect metal1 [expr {$switch_x - 750}] [expr {$y - 935}] [expr {$switch_x - 250}] [expr {$y - 725}]
+    via {via1} [expr {$switch_x - 500}] [expr {$y - 830}]
+    rect metal2 [expr {$switch_x - 800}] [expr {$y - 1750}] [expr {$switch_x - 200}] [expr {$y - 530}]
+    rect metal2 [expr {$switch_x - 800}] [expr {$y - 1750}] $edge_left [expr {$y - 1450}]
+
+    # drain over Metal4 to the emitter strap
+    set x [expr {$switch_x + 500}]
+    rect metal1 [expr {$x - 250}] [expr {$y - 105}] [expr {$x + 250}] [expr {$y + 105}]
+    rect metal2 [expr {$x - 300}] [expr {$y - 300}] [expr {$x + 300}] [expr {$y + 300}]
+    rect metal3 [expr {$x - 300}] [expr {$y - 300}] [expr {$x + 300}] [expr {$y + 300}]
+    via {via1 via2 via3} $x $y
+    rect metal4 [expr {$x - 300}] [expr {$y - 300}] [expr {$pitch_x - 400}] [expr {$y + 300}]
+    rect metal3 [expr {$pitch_x - 1000}] [expr {$y - 300}] [expr {$pitch_x - 400}] [expr {$y + 300}]
+    via {via2 via3} [expr {$pitch_x - 700}] $y
+}
+
+# ----------------------------------------------------------------------------
 # Tail row
 # ----------------------------------------------------------------------------
 # Eighteen slots under the pairs: a dummy, the tails of pairs 0 to 15 in

@@ -101,3 +101,17 @@ C {lab_pin.sym} 1400 340 0 0 {name=l38 lab=pd}
 C {lab_pin.sym} 1440 370 0 1 {name=l39 lab=gnd}
 C {lab_pin.sym} 1440 340 0 1 {name=l40 lab=gnd}
 T {minimum size} 1600 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 510 0 0 {name=MTT l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1440 480 0 1 {name=ltta lab=vcc}
+C {lab_pin.sym} 1400 510 0 0 {name=lttb lab=pdb}
+C {lab_pin.sym} 1440 540 0 1 {name=lttc lab=tail}
+C {lab_pin.sym} 1440 510 0 1 {name=lttd lab=vcc}
+T {tail to vcc in power-down, so MIP and MIN see no gate drive} 1600 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 680 0 0 {name=MTM l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1440 650 0 1 {name=ltma lab=vcc}
+C {lab_pin.sym} 1400 680 0 0 {name=ltmb lab=pdb}
+C {lab_pin.sym} 1440 710 0 1 {name=ltmc lab=mirror}
+C {lab_pin.sym} 1440 680 0 1 {name=ltmd lab=vcc}
+T {mirror to vcc in power-down} 1600 670 0 0 0.2 0.2 {}

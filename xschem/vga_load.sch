@@ -21,6 +21,7 @@ C {ipin.sym} -560 -90 0 0 {name=p8 lab=vcmfb}
 C {ipin.sym} -560 0 0 0 {name=p11 lab=inp}
 C {ipin.sym} -560 30 0 0 {name=p12 lab=inn}
 C {ipin.sym} -560 60 0 0 {name=p13 lab=pdb}
+C {ipin.sym} -560 90 0 0 {name=p14 lab=pd}
 C {iopin.sym} -560 -60 0 0 {name=p9 lab=vcc}
 C {iopin.sym} -560 -30 0 0 {name=p10 lab=gnd}
 T {------------------------
@@ -186,3 +187,10 @@ C {lab_pin.sym} 120 2310 0 0 {name=l74 lab=pdb}
 C {lab_pin.sym} 160 2340 0 1 {name=l75 lab=pref}
 C {lab_pin.sym} 160 2310 0 1 {name=l76 lab=vcc}
 T {pref to vcc in power-down: its diode alone leaves it loose} 320 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 2480 0 0 {name=MTNR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 160 2450 0 1 {name=lnra lab=nref}
+C {lab_pin.sym} 120 2480 0 0 {name=lnrb lab=pd}
+C {lab_pin.sym} 160 2510 0 1 {name=lnrc lab=gnd}
+C {lab_pin.sym} 160 2480 0 1 {name=lnrd lab=gnd}
+T {nref to ground in power-down} 320 2470 0 0 0.2 0.2 {}

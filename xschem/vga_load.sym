@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -80 100 -80 {}
-L 4 100 -80 100 80 {}
-L 4 100 80 -100 80 {}
-L 4 -100 80 -100 -80 {}
+L 4 100 -80 100 100 {}
+L 4 100 100 -100 100 {}
+L 4 -100 100 -100 -80 {}
 B 5 117.5 -62.5 122.5 -57.5 {name=xp dir=inout}
 L 7 120 -60 100 -60 {}
 T {xp} 95 -66 0 1 0.2 0.2 {}
@@ -50,5 +50,8 @@ T {inn} -95 34 0 0 0.2 0.2 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=pdb dir=in}
 L 7 -120 60 -100 60 {}
 T {pdb} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=pd dir=in}
+L 7 -120 80 -100 80 {}
+T {pd} -95 74 0 0 0.2 0.2 {}
 T {@symname} -60 -110 0 0 0.3 0.3 {}
-T {@name} -60 85 0 0 0.25 0.25 {}
+T {@name} -60 105 0 0 0.25 0.25 {}

@@ -46,6 +46,8 @@ C {iopin.sym} -560 660 0 0 {name=p33 lab=ca}
 C {iopin.sym} -560 690 0 0 {name=p34 lab=cb}
 C {ipin.sym} -560 720 0 0 {name=p35 lab=vbt}
 C {iopin.sym} -560 750 0 0 {name=p36 lab=gnd}
+C {ipin.sym} -560 780 0 0 {name=p37 lab=pdb}
+C {iopin.sym} -560 810 0 0 {name=p38 lab=vcc}
 T {------------------------
 Pair 0
 ------------------------} 0 -150 0 0 0.3 0.3 {}
@@ -398,6 +400,16 @@ C {lab_pin.sym} 4600 2440 0 0 {name=l190 lab=vbt}
 C {lab_pin.sym} 4640 2470 0 1 {name=l191 lab=gnd}
 C {lab_pin.sym} 4640 2440 0 1 {name=l192 lab=gnd}
 T {8 units: 200 uA} 4800 2430 0 0 0.2 0.2 {}
+T {------------------------
+Power-down ties
+------------------------} 0 2800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 2950 0 0 {name=MSE[15:0] l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 160 2920 0 1 {name=l193 lab=p15,p14,p13,p12,p11,p10,p9,p8,p7,p6,p5,p4,p3,p2,p1,p0}
+C {lab_pin.sym} 120 2950 0 0 {name=l194 lab=pdb}
+C {lab_pin.sym} 160 2980 0 1 {name=l195 lab=e15,e14,e13,e12,e11,e10,e9,e8,e7,e6,e5,e4,e3,e2,e1,e0}
+C {lab_pin.sym} 160 2950 0 1 {name=l196 lab=vcc}
+T {emitter to its base in power-down} 320 2940 0 0 0.2 0.2 {}
 T {Each device is 16 separate instances because the
 kit draws area mismatch per instance.
 Wire loads of the array are left to the

@@ -116,6 +116,12 @@ T {cb} 95 -316 0 1 0.2 0.2 {}
 B 5 -122.5 307.5 -117.5 312.5 {name=vbt dir=in}
 L 7 -120 310 -100 310 {}
 T {vbt} -95 304 0 0 0.2 0.2 {}
+B 5 117.5 -272.5 122.5 -267.5 {name=pdb dir=in}
+L 7 120 -270 100 -270 {}
+T {pdb} 95 -276 0 1 0.2 0.2 {}
+B 5 117.5 -252.5 122.5 -247.5 {name=vcc dir=inout}
+L 7 120 -250 100 -250 {}
+T {vcc} 95 -256 0 1 0.2 0.2 {}
 B 5 117.5 -292.5 122.5 -287.5 {name=gnd dir=inout}
 L 7 120 -290 100 -290 {}
 T {gnd} 95 -296 0 1 0.2 0.2 {}

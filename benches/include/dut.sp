@@ -2,9 +2,7 @@
 * dut.sp  Nagvara with its bench pins and output loads
 * ============================================================================
 * The bench drives inp and inn through its own 50 ohm resistors, and s0 to
-* s5 (code) and spd (pd).
-
-vvcc vcc 0 {vdd}
+* s5 (code) and spd (pd), and supplies vcc.
 
 * source impedances
 rc0  s0  code0 1k

@@ -21,35 +21,37 @@ every current off between transmit bursts.
 
 ## 1 Results
 
-The following table gives the figures of the sign-off run of 2026-12-23
-(`make signoff` on commit c8b7c35; the final commit changes only documents,
-the tool check of .ci/run and signoff/pending). The whole-IP figures come from the schematic
-netlists with the extracted pair array (capacitance only) and estimated wire
-loads on the other blocks. Each is the worst over the three locked corners
-(tt_3v30_27c, ss_3v15_m20c, ff_3v45_85c) unless the row names fewer. The run
-of signoff/pairs.toml ended in SIGNOFF PASS. The run of signoff/vga.toml took
-about 60 minutes on 8 cores, twice the 30-minute aim, and its open rows are
-in signoff/pending with their figures and reasons.
+The following table gives the figures of the clean-clone CI run of commit
+0ff0679 on 2026-12-23 (`.ci/run`, exit 0 in 3919 s on 8 cores, over the
+30-minute aim). The commit after it changes only documents, a bench
+comment and signoff/pending. The whole-IP figures come from the schematic
+netlists with the extracted pair array (capacitance only) and estimated
+wire loads on the other blocks. Each is the worst over the three locked
+corners (tt_3v30_27c, ss_3v15_m20c, ff_3v45_85c) unless the row names
+fewer, and each mismatch row over 20 samples at tt. The run of
+signoff/pairs.toml ended in SIGNOFF PASS and that of signoff/vga.toml in
+SIGNOFF OPEN, with 20 of 25 rows passed and every open row in
+signoff/pending with its figure and reason.
 
 | Row | Limit | Result |
 |---|---|---|
 | gain_top | at least 18 dB | 24.10 dB (ss) |
 | gain_range | at least 12 dB | 13.28 dB (ss) |
 | bandwidth | at least 40 MHz | 101 MHz (ss) |
-| monotonic | at most 0 dB | -0.108 dB (ss) |
+| monotonic, monotonic_mismatch | at most 0 dB | -0.100 dB (tt), -0.094 dB (sample 17) |
 | spacing | at most 2.5 kT/q | 2.45 kT/q (ff) |
 | hd3_top, hd3_mid, hd3_bottom | at most -45 dBc | -49.4 (ss), -57.6 (ff), -59.8 dBc (ss) |
-| noise | at most 5 nV/rtHz | 4.59 nV/rtHz (ff), no value at tt |
+| hd3 mismatch rows, codes 0, 32, 63 | at most -45 dBc | -50.3, -48.6, -47.4 dBc (worst sample) |
+| noise | at most 5 nV/rtHz | 4.59 nV/rtHz (ff), no value at ss and tt |
 | power | at most 23 mW | 18.67 mW (tt, code 0) |
-| sleep | at most 2 uA | 0.005 uA (ff) |
+| sleep | at most 2 uA | 0.004 uA (ff) |
 | wake | at most 1 us | 0.445 us (ss) |
+| vce | at most 1.6 V | 1.579 V (ss, -20 C, 3.15 V), all twelve runs |
 | function | at least 12 dB | 13.22 dB (ss) |
 | function_ramp, function_ramp_span | at most 0 dB, at least 12 dB | -0.112 dB, 13.27 dB (tt) |
-| cmfb_stability | at least 45 deg | 74.1 deg (ss), 68.2 deg (ff), no value at tt |
-| startup | at most 1 us | 0.065 us (tt), 0.054 us (ff), no value at ss |
-| vce | at most 1.6 V | 1.58 V (ss, -20 C, 3.15 V) in the five runs that converge; seven of twelve give no value or a nonsense figure |
-| array_bandwidth (extracted array alone) | at least 40 MHz | 2342 MHz (ss) |
-| mismatch rows | as above | 18 to 20 of 20 samples give no value |
+| cmfb_stability | at least 45 deg | 68.2 deg (ff), no value at ss and tt |
+| startup | at most 1 us | 0.085 us (ss) |
+| array_bandwidth (extracted array alone) | at least 40 MHz | 2331 MHz (ss) |
 | model rows | | not built yet |
 
 ## 2 Use
@@ -69,6 +71,10 @@ runs `signoff run signoff/pairs.toml` (the drawn array: DRC, LVS and its own
 row) and `signoff run signoff/vga.toml` (the whole IP, with the extracted
 array), and prints signoff/pending. CI runs the same through `.ci/run`, which installs what it
 needs first.
+
+The corner crossings run outside CI with `make crossings`, which runs each
+block's shortest bench at the five crossings and writes
+build/crossings/summary.md (Corner crossings, section 3).
 
 ## 3 Tools
 
@@ -93,5 +99,5 @@ The project is laid out as in the following table.
 | benches/ | one ngspice deck a bench, and the pin harness they share |
 | nagvara/ | measurements that ngspice's meas cannot make |
 | tests/ | tests of those measurements on signals of known answer, and the planted faults (tests/faults) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, the notes on design failures and the array layout plot (made by `make layout-png`) |
+| signoff/ | the sign-off configuration, the crossing corners, the locked limits and the pending list |
+| doc/ | the design review, the notes on design failures, the corner crossings and the array layout plot (made by `make layout-png`) |
