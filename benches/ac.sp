@@ -2,14 +2,8 @@ Nagvara ac bench
 * ============================================================================
 * ac.sp  Gain and bandwidth at codes 0 and 63
 * ============================================================================
-* Coherent tones from 1 MHz to 320 MHz drive the input after the IP wakes at
-* 100 ns. The code is 0 until 2 us and 63 after it, and nagvara.post takes
-* the gain of each tone over the microsecond before each change. The gain at
-* 1 MHz is the differential gain, and the -3 dB frequency is interpolated
-* between tones at code 0. The tones are small enough to leave the gain
-* within 0.01 dB of its small-signal value. A transient stands in for an AC
-* analysis because ngspice finds no awake operating point of the whole IP
-* yet.
+* The 1 mV tones keep the gain within 0.01 dB of its small-signal value; a
+* transient stands in for .ac until the awake .op is plain.
 
 .include $ROOT/spice/vga.spice
 

@@ -2,12 +2,8 @@ Nagvara array bench
 * ============================================================================
 * array.sp  Bandwidth of the pair array's transconductance
 * ============================================================================
-* Each tap is driven at its code-0 voltage through its own source resistance
-* in the ladder, which is the input follower's output resistance (about
-* 50 ohm at 0.52 mA) plus one 60 ohm segment for each tap below the top. The
-* collector buses sit at the cascode emitter voltage, and the AC currents of
-* their sources give the differential transconductance. The ladder current
-* and the tail reference are PTAT about their values at 27 C.
+* Each tap sees its code-0 voltage through the follower and ladder resistance
+* that it has in the whole IP.
 
 .param vtop=1.7 vcasc=1.9 step=6.48m rseg=60 rfollow=50 itail=200u
 

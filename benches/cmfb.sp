@@ -2,11 +2,7 @@ Nagvara cmfb bench
 * ============================================================================
 * cmfb.sp  Phase margin of the output common-mode loop
 * ============================================================================
-* The loop is cut between the CMFB amplifier output (cmout) and the PMOS trim
-* gates (cmin) of the open twin of the top cell. A voltage and then a current
-* are injected there, and the loop gain is combined from both so the loading
-* on each side of the cut is kept. The loop is broken in DC as cmbreak.sp
-* describes.
+* Voltage and current are injected at the cut, so each side keeps its load.
 
 .include $ROOT/spice/vga.spice
 .param code=0
@@ -16,11 +12,11 @@ Nagvara cmfb bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/code.sp
+.include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/cmbreak.sp
 
-vvcc vcc 0 {vdd}
-vsp  sp  0 dc 2.5
-vsn  sn  0 dc 2.5
+vsp  sp  lift dc 2.5
+vsn  sn  lift dc 2.5
 rsp  sp  inp   50
 rsn  sn  inn   50
 rc0  s0  code0 1k
@@ -29,7 +25,7 @@ rc2  s2  code2 1k
 rc3  s3  code3 1k
 rc4  s4  code4 1k
 rc5  s5  code5 1k
-vpd  spd 0     pwl(0 {pdstart} 50n {pdstart} 51n 0)
+vpd  spd 0     pwl(0 0 {tsupply} {vdd} 50n {vdd} 51n 0)
 rpd  spd pd    1k
 
 xdut inp inn outp outn code0 code1 code2 code3 code4 code5 pd cmout cmin
@@ -58,7 +54,6 @@ alterparam hold_ohm = 1m
 alterparam hold_henry = 1e9
 alterparam close_ohm = 1e12
 alterparam close_farad = 1
-alterparam pdstart = 0
 reset
 
 * residual of the DC break

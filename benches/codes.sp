@@ -2,12 +2,7 @@ Nagvara codes bench
 * ============================================================================
 * codes.sp  Gain step over all 64 codes
 * ============================================================================
-* After the IP wakes at 100 ns, the code counts up by one every 75 ns from
-* 1 us under a 20 MHz tone of 20 mV peak differential. nagvara.post takes the
-* output amplitude over the last period of each code, and the figure is the
-* largest rise from one code to the next, negative when the gain falls at
-* every step. A transient stands in for AC analyses because ngspice finds no
-* awake operating point of the whole IP yet.
+* A transient stands in for .ac until the awake .op is plain.
 
 .include $ROOT/spice/vga.spice
 

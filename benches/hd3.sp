@@ -2,13 +2,7 @@ Nagvara hd3 bench
 * ============================================================================
 * hd3.sp  Third harmonic at 1 Vpp differential output, 5 MHz
 * ============================================================================
-* The IP wakes at 50 ns. The run stops at 0.8 us, and the gain from a 30 mV
-* tone over its last period sets the input for a 1 Vpp differential
-* fundamental. The tone sources are altered at that zero crossing and the run
-* resumes, so the IP wakes once. Four whole periods from 1.0 us are written
-* evenly sampled for a coherent spectrum in nagvara.post. The gain comes from
-* the transient because ngspice finds no awake operating point of the whole
-* IP yet.
+* The tone is altered at a zero crossing, so the IP wakes only once.
 
 .include $ROOT/spice/vga.spice
 .param code=0 amplitude=0.03

@@ -2,10 +2,7 @@ Nagvara noise bench
 * ============================================================================
 * noise.sp  Input-referred noise at 5 MHz
 * ============================================================================
-* One source drives the differential input through ideal halves, so the
-* input-referred density is that of the differential input. The 50 ohm
-* source resistors are noiseless and the figure is the IP's own. The CMFB
-* loop is broken in DC as cmbreak.sp describes.
+* The 50 ohm source resistors are noiseless, so the figure is the IP's own.
 
 .include $ROOT/spice/vga.spice
 .param code=0
@@ -15,9 +12,9 @@ Nagvara noise bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/code.sp
+.include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/cmbreak.sp
 
-vvcc vcc 0 {vdd}
 rc0  s0  code0 1k
 rc1  s1  code1 1k
 rc2  s2  code2 1k
@@ -33,12 +30,12 @@ cldp outp 0 2p
 cldn outn 0 2p
 
 vdm dm  0 dc 0 ac 1
-vcm cm  0 dc 2.5
+vcm cm  lift dc 2.5
 esp sp  cm dm 0 0.5
 esn sn  cm dm 0 -0.5
 rsp sp  inp 50 noisy=0
 rsn sn  inn 50 noisy=0
-vpd spd 0 pwl(0 {pdstart} 50n {pdstart} 51n 0)
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 50n {vdd} 51n 0)
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -56,7 +53,6 @@ alterparam hold_ohm = 1m
 alterparam hold_henry = 1e9
 alterparam close_ohm = 1e12
 alterparam close_farad = 1
-alterparam pdstart = 0
 reset
 
 * residual of the DC break

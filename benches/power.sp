@@ -2,7 +2,6 @@ Nagvara power bench
 * ============================================================================
 * power.sp  Supply power, active, from a transient
 * ============================================================================
-* The IP wakes at 50 ns and the supply power is averaged over 1.5 us to 2 us.
 
 .include $ROOT/spice/vga.spice
 .param code=0

@@ -2,9 +2,6 @@ Nagvara ramp bench
 * ============================================================================
 * ramp.sp  Whole IP: wake, then codes 0 to 63 under a tone
 * ============================================================================
-* pd falls at 100 ns and the code counts up by one every 400 ns from 1.5 us,
-* each bit a square wave with 1 ns edges. nagvara.post takes the amplitude
-* over the last period of each code.
 
 .include $ROOT/spice/vga.spice
 

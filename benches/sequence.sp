@@ -2,8 +2,6 @@ Nagvara sequence bench
 * ============================================================================
 * sequence.sp  Whole IP: wake, code 0, then code 63
 * ============================================================================
-* pd falls at 100 ns and every code pin rises at 2 us. The span is the
-* output amplitude over 1.6 us to 2.0 us against 3.2 us to 3.6 us.
 
 .include $ROOT/spice/vga.spice
 

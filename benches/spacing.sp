@@ -2,8 +2,6 @@ Nagvara spacing bench
 * ============================================================================
 * spacing.sp  Offset spacing of adjacent pairs at every code
 * ============================================================================
-* The code counts up by one every 100 ns from 1 us, and the taps are read
-* 5 ns before each step, one row a code, for nagvara.post.
 
 .include $ROOT/spice/vga.spice
 

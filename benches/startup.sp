@@ -2,13 +2,7 @@ Nagvara startup bench
 * ============================================================================
 * startup.sp  Bias core settling from a supply ramp and from pd
 * ============================================================================
-* The bias block runs inside the whole IP, so every mirror, reference and
-* filter capacitor that loads it is present. The core current is read as the
-* drop across its PTAT resistor. One transient ramps the supply from 0 V to
-* its value in 10 us with pd low, the other ramps it in 20 ns with pd high
-* and releases pd at 0.5 us. The input common mode follows the supply.
-* nagvara.post takes the later of the two settling times, from the supply
-* reaching its value and from pd falling.
+* The bias runs inside the whole IP, so everything that loads it is present.
 
 .include $ROOT/spice/vga.spice
 .param asleep=0

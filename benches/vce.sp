@@ -2,12 +2,7 @@ Nagvara vce bench
 * ============================================================================
 * vce.sp  Largest npn collector-emitter voltage in every state
 * ============================================================================
-* One transient for each of codes 0 and 63 and input common modes 2.4 V and
-* 2.6 V. Each runs powered down, through the falling pd edge, at rest, with a
-* 1 Vpp differential output tone, with a 1.2 Vpp differential input tone and
-* through the rising pd edge. The record starts at 150 ns, after the supply
-* ramp. Every npn of the netlist is watched. A short transient with a 30 mV
-* tone first gives the gain that sets the 1 Vpp drive.
+* Every npn of the netlist is watched from 150 ns, after the supply ramp.
 
 .include $ROOT/spice/vga.spice
 .param code=0 output_drive=0.03 input_drive=0.6 tone_start=1.2u

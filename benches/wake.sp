@@ -2,7 +2,6 @@ Nagvara wake bench
 * ============================================================================
 * wake.sp  Wake from power-down to gain within 0.5 dB
 * ============================================================================
-* pd falls at 500 ns, after whole periods of the tone asleep.
 
 .include $ROOT/spice/vga.spice
 .param code=0

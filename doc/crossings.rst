@@ -140,8 +140,7 @@ so they are a guide only.
 ---------
 
 The following table gives the figures of ``make crossings`` run on the
-circuit of commit 825f7bb (the same circuit as 0ff0679, whose clean-clone
-CI run the README names). Every figure comes from ngspice on the schematic
+circuit of commit b1a97df. Every figure comes from ngspice on the schematic
 netlists of seven cells with the extracted pair array (vga_pairs), as
 signoff sim reports. Each figure is marked against the sign-off row that
 the bench feeds. The power row binds at tt_3v30_27c only and the sleep row

@@ -271,7 +271,7 @@ loop broken in DC, no longer converged at ss. A scratch copy of the noise
 run at ss without the tie, and with a .nodeset of cmout at its held
 value, gave 4.20 nV/rtHz. The ties wait for the awake operating point of
 section 14. Without the tie and without that .nodeset, the clean-clone CI
-run of 0ff0679 still found no awake .op for noise and cmfb at ss, so both
+run of 2026-12-23 still found no awake .op for noise and cmfb at ss, so both
 rows now have a value at ff only.
 
 With all four nodes tied in a scratch copy, and with test resistors from
@@ -291,5 +291,107 @@ the same circuit state, reached by integration. In a signoff sim run of
 the hd3 bench at tt with all 20 samples, every one of the 60 mismatch runs
 gave a value, and the codes bench gave values in all 20 samples (both
 with the cascode emitters tied to vcc). The sleep bench keeps its
-powered-down .op, which converges at the three locked corners, and so do
-the noise and cmfb benches, whose wake run sets the DC break of the loop.
+powered-down .op, which converges at the three locked corners. The noise
+and cmfb benches now take their wake run from the ramped supply too
+(section 18).
+
+18 Whole IP: awake operating point, third attempt
+-------------------------------------------------
+
+Scratch runs of the whole IP at code 0, awake, with the CMFB loop closed
+and a plain .op (gmin and source stepping allowed, the transient fallback
+counted as a failure) looked for the part of the circuit that defeats
+Newton. Every figure below is from such a run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change, in a scratch copy only
+     - tt, 3.3 V, 27 C
+     - ss, 3.15 V, -20 C
+     - ff, 3.45 V, 85 C
+   * - None
+     - fails
+     - fails
+     - fails
+   * - Self-heating off on every npn13G2 (selft=0)
+     - dynamic gmin
+     - fails
+     - true gmin
+   * - Self-heating off everywhere but the bias
+     - fails
+     - not run
+     - not run
+   * - Self-heating off in the bias only
+     - stopped unfinished
+     - dynamic gmin
+     - fails
+   * - Ideal sources in place of vga_bias
+     - fails
+     - plain Newton, 24.12 dB
+     - not run
+   * - Loop open, trim gates held at 2.545, 2.553 and 2.560 V
+     - fails at each
+     - not run
+     - not run
+   * - 20 kohm at the error amplifier output (lower loop gain)
+     - fails
+     - fails
+     - fails
+   * - Clamp diodes removed, with and without the 20 kohm
+     - fails
+     - fails
+     - fails
+
+With self-heating on in one block only, the bias alone, or the load's
+cascodes and clamp together, were enough to fail at tt, while the input
+followers, the output followers or the pair array alone converged. In the
+bias, self-heating on any one of its four quad groups, or on its two
+diodes, was enough. The ngspice options itl1 = 2000, gminsteps = 100,
+srcsteps = 100 with noopiter, rshunt of 1e12 and 1e9 ohm, gmin = 1e-10,
+klu, pivrel = 1e-2, and optran with a 1 us supply ramp gave no plain
+operating point at tt or ss either.
+
+A single npn13G2 held by sources at a base-emitter voltage between -0.5 V
+and +0.05 V needs gmin stepping even alone, and with self-heating on it
+prints "temperature limiting function received NaN"; at 0.3 V it
+converges at once. In the awake IP at tt the only npn near 0 V are the two
+clamp diodes, which sit at exactly 0 V at balance; every other npn is at
+0.62 V or more.
+
+No single block or option makes the awake .op plain at the three
+corners. The failure follows the kit's npn self-heating in the
+regenerative bias core together with the loop, and it moves from corner
+to corner with small changes, so it reads as numerical rather than as a
+second state of the circuit. This is the third recorded attempt, after
+sections 9 and 14, so the awake .op stays in signoff/pending
+(cmfb-dc-state), and the benches keep their transients.
+
+The noise and cmfb benches, which hold the loop open in DC at the trim
+voltage of a wake run, started that wake run from the powered-down .op
+until now. Their wake run now starts from the ramped supply of
+benches/include/supply.sp like the transient benches. In signoff sim runs
+on the schematic, noise at ss, 3.15 V, -20 C then gave 4.198 nV/rtHz
+(cm_error_mv -0.57), where the clean-clone CI run of 2026-12-23 gave no
+value, and cmfb at ff, 3.45 V, 85 C still gave 68.2 degrees. The
+operating point of the measuring run still fails for noise at tt and for
+cmfb at tt and ss. A .nodeset of cmout at the held trim voltage, tried in
+the same runs, made noise at ss fail again and was dropped.
+
+19 Input followers: collector nodes in power-down, third tie
+------------------------------------------------------------
+
+The collector nodes of the input followers (collector_p and collector_n)
+are still held only by junction leakage in power-down (section 17). A
+third tie was tried: an rhigh resistor of 195 kohm (w = 0.5 um,
+l = 60 um) from each to vcc, which draws no current in power-down and
+4 uA awake, under 1 % of the follower. With it the sleep bench at the
+crossing ss, 3.15 V, -20 C with res bcs found its powered-down .op
+(0.00015 uA), and noise at ss, -20 C, 3.15 V was unchanged at
+4.198 nV/rtHz. But the vce bench at tt, 3.45 V, -20 C gave 1.759 V at
+code 0 and input common mode 2.4 V, where the clean-clone CI run of
+2026-12-23 gave at most 1.579 V in all twelve vce runs without it, so the
+resistor was taken out again (signoff sim runs of vce, sleep and noise
+on the schematic). With a PMOS to vcc (1.84 V at 3.45 V), a PMOS to the
+input (no awake .op at ss) and this resistor, three ties have now been
+tried, and the nodes stay in signoff/pending.

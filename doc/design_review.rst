@@ -166,8 +166,9 @@ covers it, and says plainly where the fault is still open.
        vcc through weak 1/5 um devices (vga_outbuf); pulls on kickpath,
        shift and vcm (vga_bias); each pair emitter to its own P tap
        (vga_pairs); the CMFB tail and mirror to vcc (vga_cmfb); nref to
-       ground on pd (vga_load). The input cascode emitters are still held
-       by leakage (design failures, section 17).
+       ground on pd (vga_load). The input followers' collector nodes are
+       still held by leakage after three ties (design failures, sections
+       17 and 19).
      - Powered-down .op at the three locked corners (sleep). The
        transient benches start from zero sources with a 20 ns supply
        ramp, since with the kit's mismatch models the powered-down .op
@@ -175,9 +176,13 @@ covers it, and says plainly where the fault is still open.
    * - 13
      - Awake, CMFB loop closed: no operating point.
      - Blocks .ac and .noise, and CI time
-     - Not fixed. A lower-gain error amplifier was tried and did not give
-       the whole IP a plain operating point in the runs made. The benches
-       keep their transients and the DC break of the loop.
+     - Not fixed after three attempts. A lower-gain error amplifier was
+       tried and did not give the whole IP a plain operating point in the
+       runs made; scratch runs then traced the failure to npn
+       self-heating in the bias core together with the loop (design
+       failures, sections 14 and 18). The benches keep their transients
+       and the DC break of the loop, whose wake run now starts from the
+       ramped supply.
      - Listed in signoff/pending as cmfb-dc-state
    * - 14
      - vce at ss, -20 C, 3.15 V, 1.2 Vpp input: the output followers reach
