@@ -12,11 +12,14 @@ Nagvara cmfb bench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/include/code.sp
-.include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/cmbreak.sp
 
-vsp  sp  lift dc 2.5
-vsn  sn  lift dc 2.5
+* the wake run starts from the powered-down .op
+.param pdstart={vdd}
+
+vvcc vcc 0 {vdd}
+vsp  sp  0 dc 2.5
+vsn  sn  0 dc 2.5
 rsp  sp  inp   50
 rsn  sn  inn   50
 rc0  s0  code0 1k
@@ -25,7 +28,7 @@ rc2  s2  code2 1k
 rc3  s3  code3 1k
 rc4  s4  code4 1k
 rc5  s5  code5 1k
-vpd  spd 0     pwl(0 0 {tsupply} {vdd} 50n {vdd} 51n 0)
+vpd  spd 0     pwl(0 {pdstart} 50n {pdstart} 51n 0)
 rpd  spd pd    1k
 
 xdut inp inn outp outn code0 code1 code2 code3 code4 code5 pd cmout cmin
@@ -54,6 +57,7 @@ alterparam hold_ohm = 1m
 alterparam hold_henry = 1e9
 alterparam close_ohm = 1e12
 alterparam close_farad = 1
+alterparam pdstart = 0
 reset
 
 * residual of the DC break

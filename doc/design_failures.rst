@@ -292,8 +292,8 @@ the hd3 bench at tt with all 20 samples, every one of the 60 mismatch runs
 gave a value, and the codes bench gave values in all 20 samples (both
 with the cascode emitters tied to vcc). The sleep bench keeps its
 powered-down .op, which converges at the three locked corners. The noise
-and cmfb benches now take their wake run from the ramped supply too
-(section 18).
+bench now takes its wake run from the ramped supply too, and the cmfb
+bench keeps its powered-down start (section 18).
 
 18 Whole IP: awake operating point, third attempt
 -------------------------------------------------
@@ -368,15 +368,20 @@ sections 9 and 14, so the awake .op stays in signoff/pending
 (cmfb-dc-state), and the benches keep their transients.
 
 The noise and cmfb benches, which hold the loop open in DC at the trim
-voltage of a wake run, started that wake run from the powered-down .op
-until now. Their wake run now starts from the ramped supply of
-benches/include/supply.sp like the transient benches. In signoff sim runs
-on the schematic, noise at ss, 3.15 V, -20 C then gave 4.198 nV/rtHz
-(cm_error_mv -0.57), where the clean-clone CI run of 2026-12-23 gave no
-value, and cmfb at ff, 3.45 V, 85 C still gave 68.2 degrees. The
-operating point of the measuring run still fails for noise at tt and for
-cmfb at tt and ss. A .nodeset of cmout at the held trim voltage, tried in
-the same runs, made noise at ss fail again and was dropped.
+voltage of a wake run, started that wake run from the powered-down .op.
+The noise bench now starts it from the ramped supply of
+benches/include/supply.sp like the transient benches. In the clean-clone
+CI run of fb5a89e, on the extracted array, noise at ss, 3.15 V, -20 C
+then gave 4.197 nV/rtHz (cm_error_mv -0.57), where the run of 2026-12-23
+gave no value, and 4.586 nV/rtHz at ff as before; at tt the measuring
+.op still fell back to a transient and the run was stopped at 30
+minutes. The cmfb bench had the same change, which gave 68.2 degrees at
+ff in a signoff sim run on the schematic but no operating point at ff in
+that CI run on the extracted array. The cmfb bench therefore keeps its
+wake run from the powered-down .op, with which a signoff sim run at ff on
+the extracted array gave 68.2 degrees again; at ss and tt it still has no
+value. A .nodeset of cmout at the held trim voltage, tried in signoff sim
+runs on the schematic, made noise at ss fail again and was dropped.
 
 19 Input followers: collector nodes in power-down, third tie
 ------------------------------------------------------------

@@ -181,8 +181,8 @@ covers it, and says plainly where the fault is still open.
        runs made; scratch runs then traced the failure to npn
        self-heating in the bias core together with the loop (design
        failures, sections 14 and 18). The benches keep their transients
-       and the DC break of the loop, whose wake run now starts from the
-       ramped supply.
+       and the DC break of the loop; the noise bench's wake run now
+       starts from the ramped supply.
      - Listed in signoff/pending as cmfb-dc-state
    * - 14
      - vce at ss, -20 C, 3.15 V, 1.2 Vpp input: the output followers reach

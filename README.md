@@ -22,16 +22,18 @@ every current off between transmit bursts.
 ## 1 Results
 
 The following table gives the figures of the clean-clone CI run of commit
-0ff0679 on 2026-12-23 (`.ci/run`, exit 0 in 3919 s on 8 cores, over the
-30-minute aim). The commit after it changes only documents, a bench
-comment and signoff/pending. The whole-IP figures come from the schematic
-netlists with the extracted pair array (capacitance only) and estimated
-wire loads on the other blocks. Each is the worst over the three locked
-corners (tt_3v30_27c, ss_3v15_m20c, ff_3v45_85c) unless the row names
-fewer, and each mismatch row over 20 samples at tt. The run of
-signoff/pairs.toml ended in SIGNOFF PASS and that of signoff/vga.toml in
-SIGNOFF OPEN, with 20 of 25 rows passed and every open row in
-signoff/pending with its figure and reason.
+fb5a89e on 2026-12-24 (`.ci/run`, exit 0 in 4305 s on 8 cores, over the
+30-minute aim). The commit after it restores the cmfb bench's wake run
+from the powered-down operating point, with which a signoff sim run on the
+extracted array gave the cmfb figure below, and changes documents and
+signoff/pending. The whole-IP figures come from the schematic netlists
+with the extracted pair array (capacitance only) and estimated wire loads
+on the other blocks. Each is the worst over the three locked corners
+(tt_3v30_27c, ss_3v15_m20c, ff_3v45_85c) unless the row names fewer, and
+each mismatch row over 20 samples at tt. The run of signoff/pairs.toml
+ended in SIGNOFF PASS and that of signoff/vga.toml in SIGNOFF OPEN, with
+20 of 25 rows passed and every open row in signoff/pending with its figure
+and reason.
 
 | Row | Limit | Result |
 |---|---|---|
@@ -42,14 +44,14 @@ signoff/pending with its figure and reason.
 | spacing | at most 2.5 kT/q | 2.45 kT/q (ff) |
 | hd3_top, hd3_mid, hd3_bottom | at most -45 dBc | -49.4 (ss), -57.6 (ff), -59.8 dBc (ss) |
 | hd3 mismatch rows, codes 0, 32, 63 | at most -45 dBc | -50.3, -48.6, -47.4 dBc (worst sample) |
-| noise | at most 5 nV/rtHz | 4.59 nV/rtHz (ff), no value at ss and tt |
+| noise | at most 5 nV/rtHz | 4.59 nV/rtHz (ff), 4.20 nV/rtHz (ss), no value at tt |
 | power | at most 23 mW | 18.67 mW (tt, code 0) |
 | sleep | at most 2 uA | 0.004 uA (ff) |
 | wake | at most 1 us | 0.445 us (ss) |
 | vce | at most 1.6 V | 1.579 V (ss, -20 C, 3.15 V), all twelve runs |
 | function | at least 12 dB | 13.22 dB (ss) |
 | function_ramp, function_ramp_span | at most 0 dB, at least 12 dB | -0.112 dB, 13.27 dB (tt) |
-| cmfb_stability | at least 45 deg | 68.2 deg (ff), no value at ss and tt |
+| cmfb_stability | at least 45 deg | 68.2 deg (ff, signoff sim run of the restored bench), no value at ss and tt |
 | startup | at most 1 us | 0.085 us (ss) |
 | array_bandwidth (extracted array alone) | at least 40 MHz | 2331 MHz (ss) |
 | model rows | | not built yet |
