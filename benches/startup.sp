@@ -26,6 +26,7 @@ rc2  s2  code2 1k
 rc3  s3  code3 1k
 rc4  s4  code4 1k
 rc5  s5  code5 1k
+* 20 ns, not {tsupply}: the supply-ramp run sets tsupply to 10 us with pd low
 vpd  spd 0 pwl(0 0 20n {vdd*asleep} 500n {vdd*asleep} 501n 0)
 rpd  spd pd    1k
 
