@@ -379,8 +379,8 @@ minutes. The cmfb bench had the same change, which gave 68.2 degrees at
 ff in a signoff sim run on the schematic but no operating point at ff in
 that CI run on the extracted array. The cmfb bench therefore keeps its
 wake run from the powered-down .op, with which a signoff sim run at ff on
-the extracted array gave 68.2 degrees again; at ss and tt it still has no
-value. A .nodeset of cmout at the held trim voltage, tried in signoff sim
+the extracted array and the clean-clone CI run of 2f84fbb gave 68.2
+degrees again; at ss and tt it still has no value. A .nodeset of cmout at the held trim voltage, tried in signoff sim
 runs on the schematic, made noise at ss fail again and was dropped.
 
 19 Input followers: collector nodes in power-down, third tie

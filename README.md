@@ -22,11 +22,8 @@ every current off between transmit bursts.
 ## 1 Results
 
 The following table gives the figures of the clean-clone CI run of commit
-fb5a89e on 2026-12-24 (`.ci/run`, exit 0 in 4305 s on 8 cores, over the
-30-minute aim). The commit after it restores the cmfb bench's wake run
-from the powered-down operating point, with which a signoff sim run on the
-extracted array gave the cmfb figure below, and changes documents and
-signoff/pending. The whole-IP figures come from the schematic netlists
+2f84fbb on 2026-12-24 (`.ci/run`, exit 0 in 4495 s on 8 cores, over the
+30-minute aim). The whole-IP figures come from the schematic netlists
 with the extracted pair array (capacitance only) and estimated wire loads
 on the other blocks. Each is the worst over the three locked corners
 (tt_3v30_27c, ss_3v15_m20c, ff_3v45_85c) unless the row names fewer, and
@@ -51,7 +48,7 @@ and reason.
 | vce | at most 1.6 V | 1.579 V (ss, -20 C, 3.15 V), all twelve runs |
 | function | at least 12 dB | 13.22 dB (ss) |
 | function_ramp, function_ramp_span | at most 0 dB, at least 12 dB | -0.112 dB, 13.27 dB (tt) |
-| cmfb_stability | at least 45 deg | 68.2 deg (ff, signoff sim run of the restored bench), no value at ss and tt |
+| cmfb_stability | at least 45 deg | 68.2 deg (ff), no value at ss and tt |
 | startup | at most 1 us | 0.085 us (ss) |
 | array_bandwidth (extracted array alone) | at least 40 MHz | 2331 MHz (ss) |
 | model rows | | not built yet |
