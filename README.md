@@ -92,11 +92,11 @@ The project is laid out as in the following table.
 
 | Path | Contents |
 |---|---|
-| xschem/ | the eight leaf cells, schematic and symbol each |
+| xschem/ | the eight leaf cells, schematic and symbol each, and the SVG export script |
 | spice/vga.spice | the top cell `vga` and its open-loop twin `vga_core` |
 | layout/ | the Magic script that draws the pair array, and its plot script |
 | benches/ | one ngspice deck a bench, and the pin harness they share |
 | nagvara/ | measurements that ngspice's meas cannot make |
 | tests/ | tests of those measurements on signals of known answer, and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the crossing corners, the locked limits and the pending list |
-| doc/ | the design review, the notes on design failures, the corner crossings and the array layout plot (made by `make layout-png`) |
+| doc/ | the design review, the notes on design failures, the corner crossings, the array layout plot (made by `make layout-png`) and the schematic plots in doc/schematics (made by `make svg`) |
