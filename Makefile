@@ -150,5 +150,8 @@ check: test signoff
 sim: netlists layout
 	signoff sim signoff/vga.toml $(BENCH) --corner $(CORNER)
 
+datasheet:
+	python3 doc/datasheet.py build/signoff/vga --run "$(RUN)"
+
 clean:
 	rm -rf build
