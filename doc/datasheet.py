@@ -375,33 +375,16 @@ def legend(axes, corners):
     axes.legend(handles=handles, fontsize=7)
 
 
-def plot_gain(path, models, corners, run_label):
+def plot_against_code(path, lines, points, label, corners, run_label):
+    """Model lines and transistor points against code, one colour a corner."""
     fig = figure()
     axes = fig.add_subplot()
     for colour, corner in zip(COLOURS, corners):
-        model = models[corner]
-        axes.plot(model["code"], model["gain_db"], color=colour, linewidth=1)
-        axes.plot(model["code"], model["ip_gain_db"], color=colour, marker="o", markersize=3,
+        axes.plot(*lines[corner], color=colour, linewidth=1)
+        axes.plot(*points[corner], color=colour, marker="o", markersize=4,
                   markerfacecolor="none", linestyle="none")
     axes.set_xlabel("code")
-    axes.set_ylabel("gain (dB)")
-    axes.set_xlim(0, CODES - 1)
-    axes.grid(True, linewidth=0.3)
-    legend(axes, corners)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    save(fig, path, run_label, "model lines, transistor points (schematic, extracted pair array)")
-
-
-def plot_hd3(path, models, points, corners, run_label):
-    fig = figure()
-    axes = fig.add_subplot()
-    for colour, corner in zip(COLOURS, corners):
-        axes.plot(models[corner]["code"], models[corner]["hd3_dbc"], color=colour, linewidth=1)
-        codes, hd3 = points[corner]
-        axes.plot(codes, hd3, color=colour, marker="o", markersize=5, markerfacecolor="none",
-                  linestyle="none")
-    axes.set_xlabel("code")
-    axes.set_ylabel("HD3 (dBc)")
+    axes.set_ylabel(label)
     axes.set_xlim(0, CODES - 1)
     axes.grid(True, linewidth=0.3)
     legend(axes, corners)
@@ -462,8 +445,11 @@ def main():
     # every input is read before anything is written
     FIGURES.mkdir(parents=True, exist_ok=True)
     write_table(FIGURES / "values.rst", label, corners, lines, notes)
-    plot_gain(FIGURES / "gain_vs_code.png", models, corners, label)
-    plot_hd3(FIGURES / "hd3_vs_code.png", models, points, corners, label)
+    gains = {corner: (models[corner]["code"], models[corner]["gain_db"]) for corner in corners}
+    measured = {corner: (models[corner]["code"], models[corner]["ip_gain_db"]) for corner in corners}
+    distortion = {corner: (models[corner]["code"], models[corner]["hd3_dbc"]) for corner in corners}
+    plot_against_code(FIGURES / "gain_vs_code.png", gains, measured, "gain (dB)", corners, label)
+    plot_against_code(FIGURES / "hd3_vs_code.png", distortion, points, "HD3 (dBc)", corners, label)
     plot_wake(FIGURES / "wake.png", waves, corners, label)
     print(f"datasheet: wrote {len(lines)} rows and three plots to {FIGURES.relative_to(ROOT)}")
     return 0

@@ -400,3 +400,83 @@ resistor was taken out again (signoff sim runs of vce, sleep and noise
 on the schematic). With a PMOS to vcc (1.84 V at 3.45 V), a PMOS to the
 input (no awake .op at ss) and this resistor, three ties have now been
 tried, and the nodes stay in signoff/pending.
+
+20 Model bench: array collectors at the cascode base voltage
+------------------------------------------------------------
+
+The first cut of the model bench held the array's collectors at vcb,
+the cascode base voltage, in the block run that reads the ladder taps.
+The pairs then sat at 1.86 V collector-emitter voltage instead of about
+1.0 V, their base currents loaded the ladders less, and the tap span at
+code 0 came out 96.1 mV against 97.3 mV with the collectors where the
+cascodes hold them. The model's gain was 0.38 dB above the transistors'
+at code 0 and 0.13 dB above at code 56 (tt, nominal, runs of the bench
+by hand on the schematic with the extracted array). The bench now takes
+the collector voltage from the load run, where the cascode emitters
+carry the array's rest current, and the largest gain difference over the
+64 codes fell to 0.045 dB in the same setting.
+
+21 Model bench: no DC solution of the self-biased blocks
+--------------------------------------------------------
+
+Block runs that held the bias core by its own DC solution failed:
+the front end and the pair sweeps stopped with "Transient op failed,
+timestep too small" at tt. The bias block is therefore started alone
+from a ramped supply in a 2 us transient, and its settled outputs hold
+the other blocks' bias pins through sources. A run whose bias core stays
+off (vbt below 0.3 V) fails.
+
+The transistor gain at every code could not come from .op and .ac
+either, because the awake IP has no plain operating point (section 18).
+Node voltages taken from the end of a wake transient and given as
+.nodeset let the .op converge, but only by source stepping, in 137 s at
+tt, and a DC sweep of the code from there fell back to gmin stepping at
+each code and was stopped after 15 minutes. The bench instead steps the
+whole IP through the 64 codes in one transient after its wake, with the
+input at +1 mV and then -1 mV for 60 ns each at every code, and takes
+the low-frequency gain from the settled halves (154 s at tt). The
+settled halves move by less than 2e-5 of the step in their last 20 ns.
+
+22 Model HD3 at codes 32 and 63 when cold
+-----------------------------------------
+
+The model meets the transistors on HD3 at code 0 at every corner and at
+codes 32 and 63 when hot, but not when cold. In signoff sim runs of the
+model bench (nominal, schematic with the extracted array) against the
+hd3 bench of the clean-clone CI run of 2f84fbb, the figures were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, code 0
+     - Transistors, code 0
+     - Model, code 32
+     - Transistors, code 32
+     - Model, code 63
+     - Transistors, code 63
+   * - ss_3v15_m20c
+     - -49.26 dBc
+     - -49.35 dBc
+     - -91.0 dBc
+     - -62.2 dBc
+     - -85.8 dBc
+     - -59.8 dBc
+   * - ff_3v45_85c
+     - -50.82 dBc
+     - -50.65 dBc
+     - -57.3 dBc
+     - -57.6 dBc
+     - -58.7 dBc
+     - -60.0 dBc
+
+When hot, the output path's DC transfer (load, clamp and followers, from
+the load run) carries the HD3 of the middle and bottom codes, as the
+model shows. When cold, neither that transfer nor the taps' DC
+nonlinearity explains the transistors' figure: a DC sweep of the front
+end at code 63 and ss to +-0.3 V, given to the model in place of the
+linear taps, moved its HD3 from -85.8 to -97.4 dBc, not toward -59.8. The
+missing term is therefore none of the DC terms of the blocks. It may act
+only at 5 MHz or only with the CMFB loop closed, and it was not found, so
+the static model leaves it out. It bears on no row: model_hd3 is judged
+on the model, and the transistor rows stay on the hd3 bench.

@@ -18,22 +18,12 @@ LADDER_TEST_A  = 100e-6
 WAKE_S         = 1e-6
 SLOT_S         = 120e-9
 SETTLE_S       = 40e-9
+FRONT_START_S  = 50e-9
+FRONT_SLOT_S   = 40e-9
+FRONT_SETTLE_S = 10e-9
 GAIN_STEP_V    = 2e-3
 EDGE_S         = 1e-9
 BIAS_SETTLE_S  = 2e-6
-
-
-def _code_bits(source):
-    """Code pins from the bench's swept source `source`, one B source a bit.
-
-    The offsets of a quarter LSB keep floor() away from its steps.
-    """
-    lines = []
-    for bit in range(6):
-        low, high = 2 ** bit, 2 ** (bit + 1)
-        lines.append(f"bc{bit} s{bit} 0 v = {{vdd}} * (floor(v({source})/{low} + {0.25 / low:.8g})"
-                     f" - 2*floor(v({source})/{high} + {0.25 / high:.8g}))")
-    return "\n".join(lines)
 
 
 def _code_pins():
@@ -104,9 +94,12 @@ print {saved}
 def front(voltages, collector_v):
     """Bias, input followers, ladders, DAC and the array as the taps' load.
 
-    The array's collectors sit on sources at collector_v. A nested DC sweep
-    steps the code and, inside it, the differential input by +-STEP_V/2.
+    The array's collectors sit on sources at collector_v. The code and the
+    input step as in the whole-IP run, but faster, since the taps settle in
+    a few nanoseconds; a DC sweep of the code needed gmin stepping at
+    every code.
     """
+    taps = " ".join(f"v(p{k}) v(n{k})" for k in range(TAPS))
     return f"""{_bias_sources(voltages)}
 xinbuf  inp inn p0 n0 vcc 0 pdb vga_inbuf
 xladder {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} 0 vga_ladder
@@ -115,16 +108,14 @@ xpairs  {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in rang
 vvcc vcc 0 dc {{vdd}}
 vca  ca  0 dc {collector_v}
 vcb  cb  0 dc {collector_v}
-vdm  dm  0 dc 0
+{_staircase(FRONT_START_S, FRONT_SLOT_S, STEP_V)}
 {_input_pins("dm")}
-vcode code 0 dc 0
-{_code_bits("code")}
 {_code_pins()}
 
 .control
-save v(inp) v(inn) {" ".join(f"v(p{k}) v(n{k})" for k in range(TAPS))}
-dc vdm {-STEP_V / 2} {STEP_V / 2} {STEP_V} vcode 0 {CODES - 1} 1
-wrdata front.txt v(inp) v(inn) {" ".join(f"v(p{k}) v(n{k})" for k in range(TAPS))}
+save v(inp) v(inn) {taps}
+tran 0.2n {FRONT_START_S + CODES * FRONT_SLOT_S:.6g} {FRONT_START_S * 0.9:.6g} 0.5n
+wrdata front.txt v(inp) v(inn) {taps}
 .endc"""
 
 
@@ -229,46 +220,47 @@ print load_noise
 # Whole IP
 # ----------------------------------------------------------------------------
 
-def whole(root):
-    """The whole IP woken from a ramped supply, then stepped through every code.
-
-    Each code holds for SLOT_S: the input is +GAIN_STEP_V/2 for the first
-    half and -GAIN_STEP_V/2 for the second, so the settled halves give the
-    low-frequency gain with no .op of the awake IP.
-    """
+def _staircase(start, slot, step_v):
+    """Code pins and input steps: each code holds for one slot, with the
+    input at +step_v/2 for its first half and -step_v/2 for its second."""
     points = [(0.0, 0.0)]
     bits = [[(0.0, 0.0)] for _ in range(6)]
     for code in range(CODES):
-        start = WAKE_S + code * SLOT_S
-        half = start + SLOT_S / 2
-        points += [(start, points[-1][1]), (start + EDGE_S, GAIN_STEP_V / 2),
-                   (half, GAIN_STEP_V / 2), (half + EDGE_S, -GAIN_STEP_V / 2)]
+        begin = start + code * slot
+        half = begin + slot / 2
+        points += [(begin, points[-1][1]), (begin + EDGE_S, step_v / 2),
+                   (half, step_v / 2), (half + EDGE_S, -step_v / 2)]
         for bit in range(6):
-            level = ((code >> bit) & 1) * 1.0
+            level = (code >> bit) & 1
             if level != bits[bit][-1][1]:
-                bits[bit] += [(start, bits[bit][-1][1]), (start + EDGE_S, level)]
-    stop = WAKE_S + CODES * SLOT_S
+                bits[bit] += [(begin, bits[bit][-1][1]), (begin + EDGE_S, level)]
 
-    def pwl(pairs, scale=""):
-        return " ".join(f"{time:.6g} {value:.6g}{scale}" for time, value in pairs)
+    lines = [f"vdm  dm  0 pwl({' '.join(f'{time:.6g} {value:.6g}' for time, value in points)})"]
+    lines += [f"vc{bit} s{bit} 0 pwl({' '.join(f'{time:.6g} {{{level}*vdd}}' for time, level in bits[bit])})"
+              for bit in range(6)]
+    return "\n".join(lines)
 
-    sources = [f"vc{bit} s{bit} 0 pwl({' '.join(f'{t:.6g} {{{v:g}*vdd}}' for t, v in bits[bit])})"
-               for bit in range(6)]
+
+def whole(root):
+    """The whole IP woken from a ramped supply, then stepped through every code.
+
+    The settled halves of each slot give the low-frequency gain with no
+    .op of the awake IP.
+    """
     return f""".include {root}/spice/vga.spice
 .include {root}/benches/include/dut.sp
 .include {root}/benches/include/supply.sp
 
-vdm  dm  0 pwl({pwl(points)})
+{_staircase(WAKE_S, SLOT_S, GAIN_STEP_V)}
 vcm  cm  lift dc {COMMON_V}
 esp  sp  cm dm 0 0.5
 esn  sn  cm dm 0 -0.5
 rsp  sp  inp 50
 rsn  sn  inn 50
 vpd  spd 0 pwl(0 0 {{tsupply}} {{vdd}} 100n {{vdd}} 101n 0)
-{chr(10).join(sources)}
 
 .control
 save v(inp) v(inn) v(outp) v(outn)
-tran 0.5n {stop:.6g} {WAKE_S * 0.9:.6g} 1n
+tran 0.5n {WAKE_S + CODES * SLOT_S:.6g} {WAKE_S * 0.9:.6g} 1n
 wrdata whole.txt v(outp) - v(outn) v(inp) - v(inn)
 .endc"""

@@ -113,16 +113,41 @@ def ladder(runner):
     return resistance
 
 
+def halves(time, signals, start, slot, settle, name):
+    """Settled means of each signal in the two halves of every code's slot.
+
+    Returns arrays [signal, code, half]: half 0 holds the input's positive
+    step and half 1 its negative step.
+    """
+    def mean(begin, end, signal):
+        inside = (time >= begin) & (time < end)
+        if np.count_nonzero(inside) < 3:
+            raise BenchError(f"fewer than three points from {begin:.4g} s in {name}")
+        return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    found = np.zeros((len(signals), blocks.CODES, 2))
+    for code in range(blocks.CODES):
+        for half in range(2):
+            end = start + code * slot + (half + 1) * slot / 2
+            for index, signal in enumerate(signals):
+                found[index, code, half] = mean(end - settle, end, signal)
+    return found
+
+
 def front(runner, voltages, collector_v):
     runner.run("front", blocks.front(voltages, collector_v))
-    _, signals = read(runner, "front.txt", 2 + 2 * blocks.TAPS, rising=False)
-    signals = np.array(signals).reshape(2 + 2 * blocks.TAPS, blocks.CODES, 2)
-    pins = signals[0] - signals[1]
-    p_taps, n_taps = signals[2::2], signals[3::2]
+    time, signals = read(runner, "front.txt", 2 + 2 * blocks.TAPS)
+    levels = halves(time, signals, blocks.FRONT_START_S, blocks.FRONT_SLOT_S,
+                    blocks.FRONT_SETTLE_S, "front.txt")
+    pins = levels[0] - levels[1]
+    p_taps, n_taps = levels[2::2], levels[3::2]
     # pair k: QA base p<k>, QB base n<15-k>
     drive = p_taps - n_taps[::-1]
+    step = pins[:, 0] - pins[:, 1]
+    if np.any(np.abs(step) < blocks.STEP_V / 2):
+        raise BenchError("the input step is missing from front.txt")
     offset = drive.mean(axis=2).T
-    gain = ((drive[:, :, 1] - drive[:, :, 0]) / (pins[:, 1] - pins[:, 0])).T
+    gain = ((drive[:, :, 0] - drive[:, :, 1]) / step).T
     base = float(np.mean([p_taps[:, 0, :], n_taps[:, 0, :]]))
     return offset, gain, base
 
@@ -182,23 +207,14 @@ def output_path(runner, voltages, common_a, sweep_a):
 def whole(runner):
     """Low-frequency gain of the whole IP at every code, from the stepped transient."""
     runner.run("whole", blocks.whole(runner.root))
-    time, (output, pins) = read(runner, "whole.txt", 2)
-
-    def mean(start, stop, signal):
-        inside = (time >= start) & (time < stop)
-        if np.count_nonzero(inside) < 3:
-            raise BenchError(f"fewer than three points from {start:.4g} s in whole.txt")
-        return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-    gains = []
-    for code in range(blocks.CODES):
-        start = blocks.WAKE_S + code * blocks.SLOT_S
-        high = (start + blocks.SETTLE_S, start + blocks.SLOT_S / 2)
-        low = (start + blocks.SLOT_S / 2 + blocks.SETTLE_S, start + blocks.SLOT_S)
-        rise = mean(*high, output) - mean(*low, output)
-        step = mean(*high, pins) - mean(*low, pins)
-        gains.append(rise / step)
-    return np.array(gains)
+    time, signals = read(runner, "whole.txt", 2)
+    (output, pins) = halves(time, signals, blocks.WAKE_S, blocks.SLOT_S,
+                            blocks.SLOT_S / 2 - blocks.SETTLE_S, "whole.txt")
+    step = pins[:, 0] - pins[:, 1]
+    if np.any(np.abs(step) < blocks.GAIN_STEP_V / 2):
+        code = int(np.argmax(np.abs(step) < blocks.GAIN_STEP_V / 2))
+        raise BenchError(f"code {code}: the input step is {step[code]:.3g} V, not {blocks.GAIN_STEP_V:g} V")
+    return (output[:, 0] - output[:, 1]) / step
 
 
 # ----------------------------------------------------------------------------

@@ -71,6 +71,12 @@ row) and `signoff run signoff/vga.toml` (the whole IP, with the extracted
 array), and prints signoff/pending. CI runs the same through `.ci/run`, which installs what it
 needs first.
 
+`make schematics-compare` netlists the leaf sheets at an earlier revision
+(BEFORE, by default the last one before the sheets were drawn with wires)
+and now, and fails if the sorted lines of any netlist differ. `make svg`
+exports the sheets for the datasheet, and `make datasheet RUN="..."` makes
+its table and plots from the sign-off run in build/signoff/vga.
+
 The corner crossings run outside CI with `make crossings`, which runs each
 block's shortest bench at the five crossings and writes
 build/crossings/summary.md (Corner crossings, section 3).
@@ -79,7 +85,7 @@ build/crossings/summary.md (Corner crossings, section 3).
 
 The project needs ngspice 45, xschem, Magic, KLayout, Netgen, the IHP SG13G2
 kit under `$PDK_ROOT`,
-Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command
+Python 3 with numpy, scipy and pytest (and matplotlib for the datasheet plots), and `signoff`, the sign-off command
 installed on the project's machines. `signoff` judges every row of the
 specification at the three locked corners and in mismatch samples. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. A run that ends in
@@ -96,7 +102,7 @@ The project is laid out as in the following table.
 | spice/vga.spice | the top cell `vga` and its open-loop twin `vga_core` |
 | layout/ | the Magic script that draws the pair array, and its plot script |
 | benches/ | one ngspice deck a bench, and the pin harness they share |
-| nagvara/ | measurements that ngspice's meas cannot make |
-| tests/ | tests of those measurements on signals of known answer, and the planted faults (tests/faults) |
+| nagvara/ | measurements that ngspice's meas cannot make, the multi-tanh model (model.py), its block decks (blocks.py) and its command bench (modelbench.py) |
+| tests/ | tests of those measurements and of the model on cases of known answer, and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the crossing corners, the locked limits and the pending list |
-| doc/ | the design review, the notes on design failures, the corner crossings, the array layout plot (made by `make layout-png`) and the schematic plots in doc/schematics (made by `make svg`) |
+| doc/ | the datasheet with its figures (made by `make datasheet`), the design review, the notes on design failures, the corner crossings, the array layout plot (made by `make layout-png`) and the schematic plots in doc/schematics (made by `make svg`) |
