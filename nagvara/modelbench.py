@@ -24,6 +24,7 @@ from nagvara import blocks, model
 from nagvara.waves import WaveError, read_wrdata
 
 NGSPICE_MINUTES = 20
+TABLE_REACH     = 1.5
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                      r"no such vector|could not be simulated")
 
@@ -230,7 +231,10 @@ def parameters(runner):
     # near the taps for it; the collectors then come from the load run.
     rest_deck = blocks.pairs_balanced(voltages, blocks.COMMON_V - blocks.FOLLOWER_VBE_V, voltages["vcb"])
     rest = printed(runner.run("rest", rest_deck), "rest_a")
-    table_a, table_v, load_noise, collector_v = output_path(runner, voltages, rest / 2, rest)
+    # The load table reaches past the array's largest current, which a
+    # mismatch sample's pair currents can raise above the rest current.
+    table_a, table_v, load_noise, collector_v = output_path(runner, voltages, rest / 2,
+                                                            TABLE_REACH * rest)
 
     tap_offset, tap_gain, base_v = front(runner, voltages, collector_v)
     current, offset, emitter = pair_array(runner, voltages, base_v, collector_v, thermal_v)
