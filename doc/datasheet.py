@@ -286,12 +286,41 @@ def write_table(path, run_label, corners, lines, notes):
     path.write_text("\n".join(text))
 
 
+def logged_values(spec_folder, row, corners):
+    """A pending row's figures from its bench logs, corner by corner.
+
+    values.csv leaves out a row that failed at any corner, although the
+    runs at the other corners printed their figure.
+    """
+    bench, figure = row["figure"].split(".", 1)
+    entries = []
+    for corner in corners:
+        for folder in sorted((spec_folder / bench).glob(f"{corner}*")):
+            if "sample" in folder.name:
+                continue
+            try:
+                text = (folder / "run.log").read_text(errors="replace")
+            except OSError:
+                continue
+            found = re.findall(rf"(?m)^{re.escape(figure)} = (\S+)\s*$", text)
+            if found:
+                try:
+                    value = float(found[-1])
+                except ValueError:
+                    continue
+                entries.append({"corner": corner, "sample": None, "point": (), "value": value,
+                                "netlist": "schematic, bench log"})
+    return entries
+
+
 def table(run, spec_folder, corners, rows):
     values = read_values(spec_folder / "values.csv", corners, rows)
     pending = pending_rows()
     extracted = extracted_array(run)
     lines, notes = [], []
     for name, row in rows.items():
+        if name not in values and name in pending and not row.get("samples"):
+            values[name] = logged_values(spec_folder, row, corners)
         line, lacking = summarise(name, row, values.get(name, []), corners, pending, extracted)
         lines.append(line)
         if lacking:

@@ -22,25 +22,28 @@ every current off between transmit bursts.
 ## 1 Results
 
 The following table gives the figures of the clean-clone CI run of commit
-2f84fbb on 2026-12-24 (`.ci/run`, exit 0 in 4495 s on 8 cores, over the
+da27c0a on 2026-12-24 (`.ci/run`, exit 0 in 4025 s on 8 cores, over the
 30-minute aim). The whole-IP figures come from the schematic netlists
 with the extracted pair array (capacitance only) and estimated wire loads
-on the other blocks. Each is the worst over the three locked corners
-(tt_3v30_27c, ss_3v15_m20c, ff_3v45_85c) unless the row names fewer, and
-each mismatch row over 20 samples at tt. The run of signoff/pairs.toml
-ended in SIGNOFF PASS and that of signoff/vga.toml in SIGNOFF OPEN, with
-20 of 25 rows passed and every open row in signoff/pending with its figure
-and reason.
+on the other blocks, and the model rows from the Python model, whose
+parameters come from block runs at the same corner and sample. Each is the
+worst over the three locked corners (tt_3v30_27c, ss_3v15_m20c,
+ff_3v45_85c) unless the row names fewer, and each mismatch row over 20
+samples at tt. The run of signoff/pairs.toml ended in SIGNOFF PASS and that
+of signoff/vga.toml in SIGNOFF OPEN, with 23 of 25 rows passed, 2 of 2
+planted faults caught, and every open row in signoff/pending with its
+figure and reason. The datasheet (doc/datasheet.rst) gives the full table
+and plots of the same run.
 
 | Row | Limit | Result |
 |---|---|---|
 | gain_top | at least 18 dB | 24.10 dB (ss) |
 | gain_range | at least 12 dB | 13.28 dB (ss) |
 | bandwidth | at least 40 MHz | 101 MHz (ss) |
-| monotonic, monotonic_mismatch | at most 0 dB | -0.100 dB (tt), -0.094 dB (sample 17) |
+| monotonic, monotonic_mismatch | at most 0 dB | -0.099 dB (tt), -0.096 dB (sample 2) |
 | spacing | at most 2.5 kT/q | 2.45 kT/q (ff) |
 | hd3_top, hd3_mid, hd3_bottom | at most -45 dBc | -49.4 (ss), -57.6 (ff), -59.8 dBc (ss) |
-| hd3 mismatch rows, codes 0, 32, 63 | at most -45 dBc | -50.3, -48.6, -47.4 dBc (worst sample) |
+| hd3 mismatch rows, codes 0, 32, 63 | at most -45 dBc | -50.7, -48.7, -47.3 dBc (worst sample) |
 | noise | at most 5 nV/rtHz | 4.59 nV/rtHz (ff), 4.20 nV/rtHz (ss), no value at tt |
 | power | at most 23 mW | 18.67 mW (tt, code 0) |
 | sleep | at most 2 uA | 0.004 uA (ff) |
@@ -51,7 +54,9 @@ and reason.
 | cmfb_stability | at least 45 deg | 68.2 deg (ff), no value at ss and tt |
 | startup | at most 1 us | 0.085 us (ss) |
 | array_bandwidth (extracted array alone) | at least 40 MHz | 2331 MHz (ss) |
-| model rows | | not built yet |
+| model_gain | at most 0.5 dB | 0.052 dB (ss), largest over the 64 codes |
+| model_hd3, model_hd3_mismatch | at most -45 dBc | -49.26 dBc (ss), -49.68 dBc (sample 1) |
+| model_hd3_stretch (stretch) | at most -55 dBc | -49.26 dBc (ss), missed |
 
 ## 2 Use
 
