@@ -416,6 +416,13 @@ the collector voltage from the load run, where the cascode emitters
 carry the array's rest current, and the largest gain difference over the
 64 codes fell to 0.045 dB in the same setting.
 
+A later cut swept the load table only to the array's rest current. In 4
+of 20 mismatch samples at tt (signoff sim of the model bench) the sum of
+the pair currents came out a few microamperes above it, the HD3 search
+drove the array past the end of the table, and the run failed with "the
+array current leaves the load table". The load run now sweeps to 1.5
+times the rest current, and sample 11, rerun by hand, gave its figures.
+
 21 Model bench: no DC solution of the self-biased blocks
 --------------------------------------------------------
 

@@ -17,10 +17,10 @@ PAIR_STEP_V    = 0.005
 LADDER_TEST_A  = 100e-6
 WAKE_S         = 1e-6
 SLOT_S         = 120e-9
-SETTLE_S       = 40e-9
+WINDOW_S       = 20e-9
 FRONT_START_S  = 50e-9
 FRONT_SLOT_S   = 40e-9
-FRONT_SETTLE_S = 10e-9
+FRONT_WINDOW_S = 10e-9
 GAIN_STEP_V    = 2e-3
 EDGE_S         = 1e-9
 BIAS_SETTLE_S  = 2e-6
@@ -30,10 +30,11 @@ def _code_pins():
     return "\n".join([f"rc{bit} s{bit} code{bit} 1k" for bit in range(6)])
 
 
-def _input_pins(drive):
-    return f"""vcm  cm  0 dc {COMMON_V}
-esp  sp  cm {drive} 0 0.5
-esn  sn  cm {drive} 0 -0.5
+def _input_pins(reference):
+    """The differential drive dm about the common mode, through 50 ohm."""
+    return f"""vcm  cm  {reference} dc {COMMON_V}
+esp  sp  cm dm 0 0.5
+esn  sn  cm dm 0 -0.5
 rsp  sp  inp 50
 rsn  sn  inn 50"""
 
@@ -109,7 +110,7 @@ vvcc vcc 0 dc {{vdd}}
 vca  ca  0 dc {collector_v}
 vcb  cb  0 dc {collector_v}
 {_staircase(FRONT_START_S, FRONT_SLOT_S, STEP_V)}
-{_input_pins("dm")}
+{_input_pins("0")}
 {_code_pins()}
 
 .control
@@ -252,11 +253,7 @@ def whole(root):
 .include {root}/benches/include/supply.sp
 
 {_staircase(WAKE_S, SLOT_S, GAIN_STEP_V)}
-vcm  cm  lift dc {COMMON_V}
-esp  sp  cm dm 0 0.5
-esn  sn  cm dm 0 -0.5
-rsp  sp  inp 50
-rsn  sn  inn 50
+{_input_pins("lift")}
 vpd  spd 0 pwl(0 0 {{tsupply}} {{vdd}} 100n {{vdd}} 101n 0)
 
 .control

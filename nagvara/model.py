@@ -30,6 +30,10 @@ HD3_SAMPLES = 256
 STEP_V      = 1e-5
 
 
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
 class ParameterError(ValueError):
     """A parameter file that is missing, garbled or out of range."""
 
@@ -56,7 +60,7 @@ class Parameters:
 
     @property
     def thermal_v(self):
-        return BOLTZMANN * (self.temperature_c + 273.15) / CHARGE
+        return thermal_voltage(self.temperature_c)
 
 
 def _array(data, key, shape):
@@ -209,7 +213,7 @@ def noise(parameters, code):
     noise through x. The ladder segments add their thermal noise to every
     tap below them. The load and the followers add theirs at the output.
     """
-    thermal = 4 * BOLTZMANN * (parameters.temperature_c + 273.15)
+    thermal = 4 * CHARGE * parameters.thermal_v
     share = pair_state(parameters, parameters.tap_offset_v[code])
     slope = 1 / (2 * parameters.thermal_v / (1 - share ** 2)
                  + parameters.pair_emitter_ohm * parameters.pair_current_a)

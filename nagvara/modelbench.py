@@ -86,9 +86,9 @@ def printed(text, name):
         raise BenchError(f"{name} = {found[0]} is not a number") from None
 
 
-def read(runner, name, columns, rising=True):
+def read(runner, name, columns):
     try:
-        return read_wrdata(runner.path(name), columns, rising)
+        return read_wrdata(runner.path(name), columns)
     except WaveError as error:
         raise BenchError(str(error)) from None
 
@@ -114,8 +114,8 @@ def ladder(runner):
     return resistance
 
 
-def halves(time, signals, start, slot, settle, name):
-    """Settled means of each signal in the two halves of every code's slot.
+def halves(time, signals, start, slot, window, name):
+    """Means of each signal over the last `window` of both halves of every code's slot.
 
     Returns arrays [signal, code, half]: half 0 holds the input's positive
     step and half 1 its negative step.
@@ -131,7 +131,7 @@ def halves(time, signals, start, slot, settle, name):
         for half in range(2):
             end = start + code * slot + (half + 1) * slot / 2
             for index, signal in enumerate(signals):
-                found[index, code, half] = mean(end - settle, end, signal)
+                found[index, code, half] = mean(end - window, end, signal)
     return found
 
 
@@ -139,7 +139,7 @@ def front(runner, voltages, collector_v):
     runner.run("front", blocks.front(voltages, collector_v))
     time, signals = read(runner, "front.txt", 2 + 2 * blocks.TAPS)
     levels = halves(time, signals, blocks.FRONT_START_S, blocks.FRONT_SLOT_S,
-                    blocks.FRONT_SETTLE_S, "front.txt")
+                    blocks.FRONT_WINDOW_S, "front.txt")
     pins = levels[0] - levels[1]
     p_taps, n_taps = levels[2::2], levels[3::2]
     # pair k: QA base p<k>, QB base n<15-k>
@@ -153,8 +153,8 @@ def front(runner, voltages, collector_v):
     return offset, gain, base
 
 
-def pair_array(runner, voltages, base_v, collector_v, thermal_v):
-    runner.run("pairs", blocks.pairs(voltages, base_v, collector_v))
+def pair_array(runner, thermal_v):
+    """Current, offset and emitter resistance of each pair from its sweep."""
     current, offset, emitter = [], [], []
     for k in range(blocks.TAPS):
         drive, (into_a, into_b) = read(runner, f"pair{k}.txt", 2)
@@ -172,10 +172,8 @@ def pair_array(runner, voltages, base_v, collector_v, thermal_v):
     return np.array(current), np.array(offset), np.array(emitter)
 
 
-def pair_noise(runner, current, offset, emitter, thermal_v):
+def pair_noise(text, current, offset, emitter, thermal_v):
     """Base and tail noise of the pairs from the balanced and steered runs."""
-    with open(runner.path("pairs.log")) as handle:
-        text = handle.read()
     balanced = printed(text, "balanced") ** 2
     steered = printed(text, "steered") ** 2
     share = np.tanh(-offset / (2 * thermal_v))
@@ -210,7 +208,7 @@ def whole(runner):
     runner.run("whole", blocks.whole(runner.root))
     time, signals = read(runner, "whole.txt", 2)
     (output, pins) = halves(time, signals, blocks.WAKE_S, blocks.SLOT_S,
-                            blocks.SLOT_S / 2 - blocks.SETTLE_S, "whole.txt")
+                            blocks.WINDOW_S, "whole.txt")
     step = pins[:, 0] - pins[:, 1]
     if np.any(np.abs(step) < blocks.GAIN_STEP_V / 2):
         code = int(np.argmax(np.abs(step) < blocks.GAIN_STEP_V / 2))
@@ -223,7 +221,7 @@ def whole(runner):
 # ----------------------------------------------------------------------------
 
 def parameters(runner):
-    thermal_v = model.BOLTZMANN * (runner.temperature + 273.15) / model.CHARGE
+    thermal_v = model.thermal_voltage(runner.temperature)
     voltages = bias(runner)
     resistance = ladder(runner)
 
@@ -237,8 +235,9 @@ def parameters(runner):
                                                             TABLE_REACH * rest)
 
     tap_offset, tap_gain, base_v = front(runner, voltages, collector_v)
-    current, offset, emitter = pair_array(runner, voltages, base_v, collector_v, thermal_v)
-    base_noise, tail_noise = pair_noise(runner, current, offset, emitter, thermal_v)
+    pairs_log = runner.run("pairs", blocks.pairs(voltages, base_v, collector_v))
+    current, offset, emitter = pair_array(runner, thermal_v)
+    base_noise, tail_noise = pair_noise(pairs_log, current, offset, emitter, thermal_v)
 
     return {
         "temperature_c": runner.temperature,

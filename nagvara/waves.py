@@ -9,7 +9,7 @@ class WaveError(ValueError):
     """A waveform file that is missing, empty or garbled."""
 
 
-def read_wrdata(path, columns, rising=True):
+def read_wrdata(path, columns):
     """Return the scale (time or sweep) and `columns` signals of a wrdata file.
 
     wrdata writes the scale before every signal, so a file of n
@@ -33,7 +33,7 @@ def read_wrdata(path, columns, rising=True):
     for index in range(1, columns):
         if not np.allclose(data[:, 2 * index], time, rtol=0, atol=1e-15):
             raise WaveError(f"{path}: scale column {index} differs from the first")
-    if rising and np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) <= 0):
         raise WaveError(f"{path}: the scale does not rise")
 
     return time, [data[:, 2 * index + 1] for index in range(columns)]

@@ -49,7 +49,7 @@ def write_pair(folder, k, current, offset, emitter, rest=1.6e-3):
 def test_pair_sweep_gives_current_offset_and_emitter_resistance(tmp_path):
     for k in range(blocks.TAPS):
         write_pair(tmp_path, k, 2e-4 * (1 + k / 100), 1e-3 * (k - 7), 10.0 + k)
-    current, offset, emitter = modelbench.pair_array(Records(tmp_path), VOLTAGES, 1.6, 1.9, THERMAL_V)
+    current, offset, emitter = modelbench.pair_array(Records(tmp_path), THERMAL_V)
     k = np.arange(blocks.TAPS)
     assert current == pytest.approx(2e-4 * (1 + k / 100), rel=1e-3)
     assert offset == pytest.approx(1e-3 * (k - 7), abs=2e-5)
@@ -62,14 +62,14 @@ def test_pair_sweep_with_swapped_collectors_fails(tmp_path):
     data = np.loadtxt(tmp_path / "pair5.txt")
     np.savetxt(tmp_path / "pair5.txt", data[:, [0, 3, 2, 1]])
     with pytest.raises(modelbench.BenchError, match="pair 5"):
-        modelbench.pair_array(Records(tmp_path), VOLTAGES, 1.6, 1.9, THERMAL_V)
+        modelbench.pair_array(Records(tmp_path), THERMAL_V)
 
 
 def test_missing_pair_sweep_fails(tmp_path):
     for k in range(blocks.TAPS - 1):
         write_pair(tmp_path, k, 2e-4, 0.0, 10.0)
     with pytest.raises(modelbench.BenchError, match="pair15"):
-        modelbench.pair_array(Records(tmp_path), VOLTAGES, 1.6, 1.9, THERMAL_V)
+        modelbench.pair_array(Records(tmp_path), THERMAL_V)
 
 
 # ----------------------------------------------------------------------------
