@@ -40,13 +40,14 @@ let corner_db = gain_top_db - 3
 meas ac bw_top_hz when gain_db=corner_db fall=1
 let bw_top_mhz = bw_top_hz / 1e6
 echo "bw_top_mhz = $&bw_top_mhz"
+set top_plot = $curplot
 
 * bottom gain
 alterparam code=63
 reset
 ac lin 1 1e6 1e6
 let gain_bottom_db = vdb(outp, outn)
-let gain_range_db = gain_top_db - gain_bottom_db
+let gain_range_db = {$top_plot}.gain_top_db - gain_bottom_db
 echo "gain_range_db = $&gain_range_db"
 .endc
 .end

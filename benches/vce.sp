@@ -5,7 +5,7 @@ Nagvara vce bench
 * Every npn of the netlist is watched from 150 ns, after the supply ramp.
 
 .include $ROOT/spice/vga.spice
-.param code=0 output_drive=0.03 input_drive=0.6 tone_start=1.2u
+.param code=0 output_drive=0.03 input_drive=0.6 tone_start=0.9u
 
 * ----------------------------------------------------------------------------
 * Pins
@@ -15,21 +15,21 @@ Nagvara vce bench
 .include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/code.sp
 
-* Tones by sources in series: 1 Vpp output from 1.2 us, 1.2 Vpp input from
-* 1.6 us, none from 2.0 us. Each starts at a whole period, so the sum stays
+* Tones by sources in series: 1 Vpp output from 0.9 us, 1.2 Vpp input from
+* 1.3 us, none from 1.7 us. Each starts at a whole period, so the sum stays
 * continuous.
 vcom cm  lift dc {common}
 vsp1 sp1 cm  dc 0 sin(0 {output_drive/2}                 5meg {tone_start})
-vsp2 sp2 sp1 dc 0        sin(0 {(input_drive - output_drive)/2} 5meg 1.6u)
-vsp3 sp  sp2 dc 0        sin(0 {-input_drive/2}                 5meg 2.0u)
+vsp2 sp2 sp1 dc 0        sin(0 {(input_drive - output_drive)/2} 5meg 1.3u)
+vsp3 sp  sp2 dc 0        sin(0 {-input_drive/2}                 5meg 1.7u)
 vsn1 sn1 cm  dc 0 sin(0 {-output_drive/2}                5meg {tone_start})
-vsn2 sn2 sn1 dc 0        sin(0 {(output_drive - input_drive)/2} 5meg 1.6u)
-vsn3 sn  sn2 dc 0        sin(0 {input_drive/2}                  5meg 2.0u)
+vsn2 sn2 sn1 dc 0        sin(0 {(output_drive - input_drive)/2} 5meg 1.3u)
+vsn3 sn  sn2 dc 0        sin(0 {input_drive/2}                  5meg 1.7u)
 rsp  sp  inp 50
 rsn  sn  inn 50
 
-* powered down until 200 ns and again from 2.1 us
-vpd spd 0 pwl(0 0 {tsupply} {vdd} 200n {vdd} 201n 0 2.1u 0 2.101u {vdd})
+* powered down until 200 ns and again from 1.8 us
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 200n {vdd} 201n 0 1.8u 0 1.801u {vdd})
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -51,17 +51,17 @@ while run < 4
   alterparam output_drive = 0.03
   alterparam tone_start = 0
   reset
-  tran 1n 1u
+  tran 1n 0.8u 0 2n
   let outdiff = v(outp) - v(outn)
   let indiff = v(sp) - v(sn)
-  meas tran outswing pp outdiff from=0.6u to=1u
-  meas tran inswing pp indiff from=0.6u to=1u
+  meas tran outswing pp outdiff from=0.6u to=0.8u
+  meas tran inswing pp indiff from=0.6u to=0.8u
   let drive = 0.5 * inswing / outswing
 
   alterparam output_drive = $&drive
-  alterparam tone_start = 1.2e-6
+  alterparam tone_start = 0.9e-6
   reset
-  tran 1n 2.5u 150n 1n
+  tran 1n 2.2u 150n 2n
 
 * probes written by python3 -m nagvara.netlist
   let worst = vector(48)

@@ -7,6 +7,8 @@ E {}
 T {========================================================
 vga_bias.sch  PTAT bias, cascode base and power-down
 ========================================================} -100 -480 0 0 0.5 0.5 {}
+T {Self-heating off (selft=0) on every npn of the core, QD and QM:
+at most 33 uW an instance at 27 C (QM), a rise under 0.4 K.} 1300 -300 0 0 0.25 0.25 {}
 T {------------------------
 Power-down control
 ------------------------} 0 -160 0 0 0.3 0.3 {}
@@ -461,14 +463,14 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 100 0 0 {name=MPR l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=64.68u pd=64.68u}
 C {lab_wire.sym} 1800 100 0 0 {name=l8 sig_type=std_logic lab=pgate}
-C {sg13g2_pr/npn13G2.sym} 1900 220 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1900 220 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2140 100 0 0 {name=S5 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2080 100 0 0 {name=l9 sig_type=std_logic lab=sleepb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 340 0 0 {name=MSH l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {sg13g2_pr/npn13G2.sym} 1900 460 0 0 {name=Q4[7:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1900 580 0 0 {name=Q2[15:0] model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 1900 460 0 0 {name=Q4[7:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1900 580 0 0 {name=Q2[15:0] model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_wire.sym} 1920 530 0 1 {name=l10 sig_type=std_logic lab=right}
 C {sg13g2_pr/rppd.sym} 1920 700 0 0 {name=R1 w=2e-6 l=45.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1920 640 0 1 {name=l11 sig_type=std_logic lab=degen}
@@ -480,8 +482,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2400 430 0 0 {name=MSG l=0.45u w=1u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_wire.sym} 2200 400 0 0 {name=l14 sig_type=std_logic lab=shielded}
 C {lab_pin.sym} 2340 430 0 0 {name=l15 sig_type=std_logic lab=pd}
-C {sg13g2_pr/npn13G2.sym} 1600 220 0 1 {name=Q3[15:0] model=npn13G2 spiceprefix=X Nx=8}
-C {sg13g2_pr/npn13G2.sym} 1600 580 0 1 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1600 220 0 1 {name=Q3[15:0] model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1600 580 0 1 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_wire.sym} 1640 300 1 0 {name=l16 sig_type=std_logic lab=quadbase}
 C {lab_wire.sym} 1580 400 0 0 {name=l17 sig_type=std_logic lab=left}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 300 0 0 {name=S6 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
@@ -558,7 +560,7 @@ C {sg13g2_pr/rppd.sym} 3000 1400 0 0 {name=RM w=1e-6 l=64e-6 model=rppd body=gnd
 C {sg13g2_pr/sg13_hv_nmos.sym} 2980 1560 0 0 {name=MNM l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 2920 1560 0 0 {name=l40 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/npn13G2.sym} 3300 1480 0 0 {name=QM model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 3300 1480 0 0 {name=QM model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/rppd.sym} 3100 1560 0 0 {name=RQ w=0.5e-6 l=53.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 3050 1480 0 0 {name=l41 sig_type=std_logic lab=vcmbase}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1680 0 0 {name=MNM2 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
