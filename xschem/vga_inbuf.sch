@@ -7,6 +7,9 @@ E {}
 T {===============================================================
 vga_inbuf.sch  Input emitter followers with cascoded collectors
 ===============================================================} -600 -700 0 0 0.5 0.5 {}
+T {Self-heating off (selft=0) on all 24 devices: about 70 uW an instance
+at 27 C, and the follower current and Vce barely move with the signal,
+so the 0.8 K rise moves no figure.} -600 -580 0 0 0.25 0.25 {}
 T {6 inst: VBE equal to follower} -380 -212 0 0 0.2 0.2 {}
 T {6 inst: noise, 86 uA each} -380 -92 0 0 0.2 0.2 {}
 T {ladder P top to inp
@@ -77,13 +80,13 @@ C {iopin.sym} 480 160 0 1 {name=p4 lab=en}
 C {ipin.sym} -760 320 0 0 {name=p7 lab=pdb}
 C {iopin.sym} -760 -320 0 1 {name=p5 lab=vcc}
 C {iopin.sym} 0 260 0 0 {name=p6 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -500 -200 0 0 {name=QCp[5:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} -500 -80 0 0 {name=QFp[5:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -500 -200 0 0 {name=QCp[5:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} -500 -80 0 0 {name=QFp[5:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/sg13_hv_pmos.sym} -640 20 0 0 {name=MTP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_wire.sym} -480 -140 0 0 {name=l1 sig_type=std_logic lab=collector_p}
-C {sg13g2_pr/npn13G2.sym} 500 -200 0 1 {name=QCn[5:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 500 -80 0 1 {name=QFn[5:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 500 -200 0 1 {name=QCn[5:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 500 -80 0 1 {name=QFn[5:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 20 0 1 {name=MTN l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_wire.sym} 480 -140 0 1 {name=l2 sig_type=std_logic lab=collector_n}

@@ -1,11 +1,12 @@
 * ============================================================================
 * seed.sp  Operating point seeded from a settled wake
 * ============================================================================
-* settle.sp sets every ns_ and nb_ parameter to the node's voltage at the end
-* of a wake transient. Without the bias core and the loop nodes the awake
-* .op of the whole IP does not converge from ngspice's default start.
+* settle.sp sets every ns_, nb_ and nt_ parameter to the node's voltage at
+* the end of a wake transient. From ngspice's default start the awake .op of
+* the whole IP does not converge, and without the thermal nodes of the
+* self-heated devices the seeded one does not either.
 
-.param ns_vcmfb=0
+.param ns_outp=0 ns_outn=0 ns_inp=0 ns_inn=0 ns_vcmfb=0
 + ns_ca=0  ns_cb=0  ns_lp=0  ns_ln=0  ns_pdb=0
 + ns_vbn=0 ns_vbp=0 ns_vbt=0 ns_vcb=0 ns_vcm=0
 + ns_p0=0  ns_p1=0  ns_p2=0  ns_p3=0  ns_p4=0  ns_p5=0  ns_p6=0  ns_p7=0
@@ -16,9 +17,12 @@
 + nb_pgate=0 nb_quadbase=0 nb_right=0 nb_shielded=0 nb_shieldgate=0
 + nb_shift=0 nb_sleepb=0 nb_sleepstack=0 nb_vcbgate=0 nb_vcbref=0
 + nb_vcmbase=0
++ nt_cp0=0 nt_cp1=0 nt_cp2=0 nt_cp3=0 nt_cn0=0 nt_cn1=0 nt_cn2=0 nt_cn3=0
++ nt_fp=0 nt_fn=0
 
-* loop and core nodes
-.nodeset v(xdut.vcmfb)={ns_vcmfb}
+* pins, loop and core nodes
+.nodeset v(outp)={ns_outp} v(outn)={ns_outn} v(inp)={ns_inp} v(inn)={ns_inn}
++ v(xdut.vcmfb)={ns_vcmfb}
 + v(xdut.xcore.ca)={ns_ca}   v(xdut.xcore.cb)={ns_cb}
 + v(xdut.xcore.lp)={ns_lp}   v(xdut.xcore.ln)={ns_ln}
 + v(xdut.xcore.pdb)={ns_pdb} v(xdut.xcore.vbn)={ns_vbn}
@@ -61,3 +65,10 @@
 + v(xdut.xcore.xbias.vcbgate)={nb_vcbgate}
 + v(xdut.xcore.xbias.vcbref)={nb_vcbref}
 + v(xdut.xcore.xbias.vcmbase)={nb_vcmbase}
+
+* temperature rise of the self-heated cascodes and output followers
+.nodeset v(xdut.xcore.xload.xqcp[0].t)={nt_cp0} v(xdut.xcore.xload.xqcp[1].t)={nt_cp1}
++ v(xdut.xcore.xload.xqcp[2].t)={nt_cp2} v(xdut.xcore.xload.xqcp[3].t)={nt_cp3}
++ v(xdut.xcore.xload.xqcn[0].t)={nt_cn0} v(xdut.xcore.xload.xqcn[1].t)={nt_cn1}
++ v(xdut.xcore.xload.xqcn[2].t)={nt_cn2} v(xdut.xcore.xload.xqcn[3].t)={nt_cn3}
++ v(xdut.xcore.xoutbuf.xqfp.t)={nt_fp} v(xdut.xcore.xoutbuf.xqfn.t)={nt_fn}

@@ -9,18 +9,26 @@ set core_nodes = ( ca cb lp ln pdb vbn vbp vbt vcb vcm p0 p1 p2 p3 p4 p5 p6 p7 p
 set bias_nodes = ( degen hold holdb kick kickpath left pgate quadbase right shielded shieldgate shift sleepb sleepstack vcbgate vcbref vcmbase )
 set check_nodes = ( outp outn xdut.vcmfb xdut.xcore.vbt xdut.xcore.vbn xdut.xcore.vbp xdut.xcore.vcb xdut.xcore.vcm )
 
-* wake
-save outp outn xdut.vcmfb
+* wake from the all-zero state of the unpowered circuit
+save outp outn inp inn xdut.vcmfb
 foreach node $core_nodes
   save xdut.xcore.$node
 end
 foreach node $bias_nodes
   save xdut.xcore.xbias.$node
 end
-tran 2n 2u
+save xdut.xcore.xoutbuf.xqfp.t xdut.xcore.xoutbuf.xqfn.t
+foreach unit 0 1 2 3
+  save xdut.xcore.xload.xqcp[$unit].t xdut.xcore.xload.xqcn[$unit].t
+end
+tran 2n 2u uic
 
 * seed
 let last = length(time) - 1
+foreach node outp outn inp inn
+  let settled = v($node)[last]
+  alterparam ns_$node = $&settled
+end
 let settled = v(xdut.vcmfb)[last]
 alterparam ns_vcmfb = $&settled
 foreach node $core_nodes
@@ -30,6 +38,16 @@ end
 foreach node $bias_nodes
   let settled = v(xdut.xcore.xbias.$node)[last]
   alterparam nb_$node = $&settled
+end
+let settled = v(xdut.xcore.xoutbuf.xqfp.t)[last]
+alterparam nt_fp = $&settled
+let settled = v(xdut.xcore.xoutbuf.xqfn.t)[last]
+alterparam nt_fn = $&settled
+foreach unit 0 1 2 3
+  let settled = "xdut.xcore.xload.xqcp[$unit].t"[last]
+  alterparam nt_cp$unit = $&settled
+  let settled = "xdut.xcore.xload.xqcn[$unit].t"[last]
+  alterparam nt_cn$unit = $&settled
 end
 set wake_plot = $curplot
 let wake_check = vector(8)
