@@ -487,3 +487,87 @@ missing term is therefore none of the DC terms of the blocks. It may act
 only at 5 MHz or only with the CMFB loop closed, and it was not found, so
 the static model leaves it out. It bears on no row: model_hd3 is judged
 on the model, and the transistor rows stay on the hd3 bench.
+
+23 Whole IP: awake operating point, fourth attempt
+--------------------------------------------------
+
+Scratch runs of the whole IP on the schematic (code 0, inputs at 2.5 V,
+pd low) took the three steps below in turn. Each figure is from one such
+run at the corner named.
+
+Attempt 1 was the clamp. The load's two clamp diodes (QDP, QDN) sit at
+exactly 0 V at balance, and a lone npn13G2 between -0.5 V and +0.2 V does
+not converge in plain Newton. An .op seeded with .nodeset on every node
+from the end of a 2 us wake transient converged in plain Newton in 1 to
+3 s at tt, ss and ff once the two diodes were deleted, with self-heating
+on or off. With the diodes in place the same seeded .op needed gmin
+stepping (15 to 35 s with self-heating off) or failed (self-heating on)
+at tt and ff. CLAMP_RESULT
+
+Attempt 2 was self-heating. The dissipation of each npn13G2 at tt, read
+from the seeded .op (instance parameter p), is given in the following
+table, with the rise for the kit's thermal resistance (11.3 kK/W for
+Nx = 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Power an instance
+     - Rise
+     - selft
+   * - Output followers (QFP, QFN)
+     - 252 uW
+     - 2.8 K
+     - 1
+   * - Load cascodes (QCP, QCN)
+     - 366 uW
+     - 4.1 K
+     - 1
+   * - Input followers and their cascodes
+     - 70 uW
+     - 0.8 K
+     - 0
+   * - Pair array, highest instance
+     - 11 uW
+     - 0.12 K
+     - 1
+   * - Bias core, QD and QM
+     - 33 uW at most
+     - 0.37 K
+     - 0
+
+Self-heating stays on where the rise is a kelvin or more and the power
+moves with the signal. The input followers carry a fixed current at a
+nearly fixed Vce, so their 0.8 K rise is common to both sides and moves
+no figure, and self-heating is off there. The pair array keeps the kit's
+default, because its extracted netlist, on which every whole-IP row runs,
+carries Nx alone, and its rise is a tenth of a kelvin. From the default start, with
+the clamp diodes deleted, self-heating off everywhere made the .op
+converge by true gmin stepping at ss and ff (11 and 13 s) but not at tt.
+A seeded .op with self-heating on converged in plain Newton only when the
+thermal nodes of the self-heated devices were seeded too (ff, 1 s with
+them, source stepping failed without them).
+
+Attempt 3 looked for the first NaN. From the default start at tt, with the
+clamp diodes deleted and self-heating off, plain Newton reached NaN on
+every node within its 100 iterations. With set ngdebug, dynamic gmin
+stepping stalled at a gmin of 1.55e-8 S and true gmin stepping at
+8.6e-8 S, each backing off until its factor ran out. A homotopy that
+stalls at tens of nanosiemens has met a turning point, which points at a
+regenerative loop whose nodes carry currents of that order, the bias
+core and its start-up, rather than at a single device. The N ladder's
+rppd segments printed "V(i1,c) voltage is greater than specified by vmax"
+in the runs that converged at ss and ff as well, so those warnings are not
+the cause. The default start therefore stays unreliable at tt, which
+made the fourth attempt necessary.
+
+Attempt 4 takes the operating point in two passes. benches/include/seed.sp
+holds .nodeset lines, set by parameters, on the pins, the vga_core nets,
+the bias core nets and the thermal nodes of the self-heated cascodes and
+followers. benches/include/settle.sp wakes the IP in a 2 us transient from
+the all-zero state of the unpowered circuit, sets the parameters from its
+last point, reloads the circuit and runs the .op. The run stops with exit
+status 1 if the .op is more than 1 mV from the settled transient on outp,
+outn, the loop node, vbt, vbn, vbp, vcb or vcm, and prints the difference
+as op_error_mv. SEEDED_RESULT

@@ -15,10 +15,13 @@ STEP_V         = 1e-3
 PAIR_SWEEP_V   = 0.25
 PAIR_STEP_V    = 0.005
 LADDER_TEST_A  = 100e-6
+WAKE_S         = 1e-6
+SLOT_S         = 120e-9
+WINDOW_S       = 20e-9
 FRONT_START_S  = 50e-9
 FRONT_SLOT_S   = 40e-9
 FRONT_WINDOW_S = 10e-9
-GAIN_HZ        = 100e3
+GAIN_STEP_V    = 2e-3
 EDGE_S         = 1e-9
 BIAS_SETTLE_S  = 2e-6
 
@@ -240,29 +243,21 @@ def _staircase(start, slot, step_v):
 
 
 def whole(root):
-    """The whole IP at every code, by .ac on the operating point seeded from
-    a settled wake."""
-    codes = " ".join(str(code) for code in range(CODES))
+    """The whole IP woken from a ramped supply, then stepped through every code.
+
+    The settled halves of each slot give the low-frequency gain with no
+    .op of the awake IP.
+    """
     return f""".include {root}/spice/vga.spice
 .include {root}/benches/include/dut.sp
 .include {root}/benches/include/supply.sp
-.include {root}/benches/include/code.sp
-.include {root}/benches/include/seed.sp
-.param code=0
 
-vdm  dm  0 dc 0 ac 1
+{_staircase(WAKE_S, SLOT_S, GAIN_STEP_V)}
 {_input_pins("lift")}
-vpd  spd 0 pwl(0 0 {{tsupply}} {{vdd}} 50n {{vdd}} 51n 0)
+vpd  spd 0 pwl(0 0 {{tsupply}} {{vdd}} 100n {{vdd}} 101n 0)
 
 .control
-set num_threads=1
-.include {root}/benches/include/settle.sp
-save inp inn outp outn
-foreach step {codes}
-  alterparam code = $step
-  reset
-  ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}
-  let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  echo "gain $step $&gain"
-end
+save v(inp) v(inn) v(outp) v(outn)
+tran 0.5n {WAKE_S + CODES * SLOT_S:.6g} {WAKE_S * 0.9:.6g} 1n
+wrdata whole.txt v(outp) - v(outn) v(inp) - v(inn)
 .endc"""

@@ -204,16 +204,16 @@ def output_path(runner, voltages, common_a, sweep_a):
 
 
 def whole(runner):
-    """Low-frequency gain of the whole IP at every code, from its .ac runs."""
-    text = runner.run("whole", blocks.whole(runner.root))
-    found = re.findall(r"(?m)^gain (\S+) (\S+)\s*$", text)
-    if [code for code, _ in found] != [str(code) for code in range(blocks.CODES)]:
-        raise BenchError(f"the whole-IP log gives {len(found)} gains, "
-                         f"not one for each code from 0 to {blocks.CODES - 1}")
-    try:
-        return np.array([float(value) for _, value in found])
-    except ValueError:
-        raise BenchError("a gain in the whole-IP log is not a number") from None
+    """Low-frequency gain of the whole IP at every code, from the stepped transient."""
+    runner.run("whole", blocks.whole(runner.root))
+    time, signals = read(runner, "whole.txt", 2)
+    (output, pins) = halves(time, signals, blocks.WAKE_S, blocks.SLOT_S,
+                            blocks.WINDOW_S, "whole.txt")
+    step = pins[:, 0] - pins[:, 1]
+    if np.any(np.abs(step) < blocks.GAIN_STEP_V / 2):
+        code = int(np.argmax(np.abs(step) < blocks.GAIN_STEP_V / 2))
+        raise BenchError(f"code {code}: the input step is {step[code]:.3g} V, not {blocks.GAIN_STEP_V:g} V")
+    return (output[:, 0] - output[:, 1]) / step
 
 
 # ----------------------------------------------------------------------------

@@ -105,37 +105,27 @@ def test_front_gives_offsets_and_gain_of_each_pair(tmp_path):
 # Whole IP
 # ----------------------------------------------------------------------------
 
-def whole_log(gains, codes=None):
-    codes = range(blocks.CODES) if codes is None else codes
-    return "\n".join(f"gain {code} {gain:.6e}" for code, gain in zip(codes, gains)) + "\n"
-
-
 def test_whole_gives_the_gain_at_every_code(tmp_path):
-    gain = 16 * 10 ** (-np.arange(blocks.CODES) / 60)
-    found = modelbench.whole(Records(tmp_path, {"whole": "op_error_mv = 1e-6\n" + whole_log(gain)}))
-    assert found == pytest.approx(gain, rel=1e-6)
-    assert found[0] > found[-1]
+    time, code, pins = staircase(blocks.WAKE_S, blocks.SLOT_S, blocks.GAIN_STEP_V, blocks.CODES)
+    gain = 16 * 10 ** (-code / 60)
+    columns(tmp_path / "whole.txt", time, gain * pins + 0.01, pins)
+    found = modelbench.whole(Records(tmp_path))
+    assert found == pytest.approx(16 * 10 ** (-np.arange(blocks.CODES) / 60), rel=1e-9)
 
 
-def test_whole_with_a_code_missing_fails(tmp_path):
-    codes = [code for code in range(blocks.CODES) if code != 40]
-    log = whole_log(np.ones(len(codes)), codes)
-    with pytest.raises(modelbench.BenchError, match="63 gains"):
-        modelbench.whole(Records(tmp_path, {"whole": log}))
+def test_whole_without_input_step_fails(tmp_path):
+    time = np.arange(0, blocks.WAKE_S + blocks.CODES * blocks.SLOT_S, 0.5e-9)
+    columns(tmp_path / "whole.txt", time, np.zeros_like(time), np.zeros_like(time))
+    with pytest.raises(modelbench.BenchError, match="input step"):
+        modelbench.whole(Records(tmp_path))
 
 
-def test_whole_with_codes_out_of_order_fails(tmp_path):
-    codes = list(range(blocks.CODES))
-    codes[3], codes[4] = codes[4], codes[3]
-    with pytest.raises(modelbench.BenchError, match="one for each code"):
-        modelbench.whole(Records(tmp_path, {"whole": whole_log(np.ones(blocks.CODES), codes)}))
-
-
-def test_whole_with_a_garbled_gain_fails(tmp_path):
-    log = whole_log(np.ones(blocks.CODES)).replace("gain 7 1.000000e+00", "gain 7 nan(ind)")
-    with pytest.raises(modelbench.BenchError, match="not a number"):
-        modelbench.whole(Records(tmp_path, {"whole": log}))
-
+def test_whole_record_cut_short_fails(tmp_path):
+    time = np.arange(0, blocks.WAKE_S + 10 * blocks.SLOT_S, 0.5e-9)
+    pins = np.where((time - blocks.WAKE_S) % blocks.SLOT_S < blocks.SLOT_S / 2, 1e-3, -1e-3)
+    columns(tmp_path / "whole.txt", time, 10 * pins, pins)
+    with pytest.raises(modelbench.BenchError, match="fewer than three points"):
+        modelbench.whole(Records(tmp_path))
 
 
 # ----------------------------------------------------------------------------

@@ -7,8 +7,8 @@ E {}
 T {=========================================================
 vga_pairs.sch  Sixteen offset npn pairs with PTAT tails
 =========================================================} -240 -460 0 0 0.5 0.5 {}
-T {Self-heating off (selft=0) on every pair device: at most
-11 uW an instance at 27 C, a rise under 0.15 K.} -240 -300 0 0 0.25 0.25 {}
+T {Self-heating stays at the kit default (selft=1), as in the extracted array,
+whose netlist carries Nx alone. The rise is at most 0.12 K (11 uW an instance at 27 C).} -240 -300 0 0 0.25 0.25 {}
 N 20 -30 20 -160 {}
 N 260 -30 260 -120 {}
 N -80 0 -20 0 {}
@@ -437,68 +437,68 @@ C {ipin.sym} -240 240 0 0 {name=p35 lab=vbt}
 C {iopin.sym} -240 280 0 1 {name=p36 lab=gnd}
 C {ipin.sym} 300 1600 0 0 {name=p37 lab=pdb}
 C {iopin.sym} 520 1600 0 0 {name=p38 lab=vcc}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QA0[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 280 0 0 1 {name=QB0[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QA0[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 280 0 0 1 {name=QB0[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 150 0 0 {name=MT0 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QA1[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 880 0 0 1 {name=QB1[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QA1[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 880 0 0 1 {name=QB1[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 150 0 0 {name=MT1 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QA2[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1480 0 0 1 {name=QB2[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QA2[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1480 0 0 1 {name=QB2[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 150 0 0 {name=MT2 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QA3[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2080 0 0 1 {name=QB3[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QA3[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2080 0 0 1 {name=QB3[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 150 0 0 {name=MT3 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=QA4[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2680 0 0 1 {name=QB4[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=QA4[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2680 0 0 1 {name=QB4[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2520 150 0 0 {name=MT4 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=QA5[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 3280 0 0 1 {name=QB5[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=QA5[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 3280 0 0 1 {name=QB5[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 150 0 0 {name=MT5 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 3600 0 0 0 {name=QA6[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 3880 0 0 1 {name=QB6[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 3600 0 0 0 {name=QA6[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 3880 0 0 1 {name=QB6[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3720 150 0 0 {name=MT6 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 4200 0 0 0 {name=QA7[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 4480 0 0 1 {name=QB7[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 4200 0 0 0 {name=QA7[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 4480 0 0 1 {name=QB7[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4320 150 0 0 {name=MT7 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 0 900 0 0 {name=QA8[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 280 900 0 1 {name=QB8[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 0 900 0 0 {name=QA8[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 280 900 0 1 {name=QB8[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 1050 0 0 {name=MT8 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 600 900 0 0 {name=QA9[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 880 900 0 1 {name=QB9[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 600 900 0 0 {name=QA9[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 880 900 0 1 {name=QB9[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1050 0 0 {name=MT9 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 1200 900 0 0 {name=QA10[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1480 900 0 1 {name=QB10[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1200 900 0 0 {name=QA10[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1480 900 0 1 {name=QB10[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 1050 0 0 {name=MT10 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 1800 900 0 0 {name=QA11[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2080 900 0 1 {name=QB11[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1800 900 0 0 {name=QA11[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2080 900 0 1 {name=QB11[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1050 0 0 {name=MT11 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 2400 900 0 0 {name=QA12[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2680 900 0 1 {name=QB12[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 2400 900 0 0 {name=QA12[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2680 900 0 1 {name=QB12[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2520 1050 0 0 {name=MT12 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 3000 900 0 0 {name=QA13[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 3280 900 0 1 {name=QB13[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 3000 900 0 0 {name=QA13[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 3280 900 0 1 {name=QB13[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 1050 0 0 {name=MT13 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 3600 900 0 0 {name=QA14[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 3880 900 0 1 {name=QB14[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 3600 900 0 0 {name=QA14[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 3880 900 0 1 {name=QB14[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3720 1050 0 0 {name=MT14 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
-C {sg13g2_pr/npn13G2.sym} 4200 900 0 0 {name=QA15[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 4480 900 0 1 {name=QB15[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 4200 900 0 0 {name=QA15[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 4480 900 0 1 {name=QB15[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4320 1050 0 0 {name=MT15 l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=128.7u pd=128.7u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1600 0 0 {name=MSE[15:0] l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
