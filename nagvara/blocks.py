@@ -21,6 +21,9 @@ WINDOW_S       = 20e-9
 FRONT_START_S  = 50e-9
 FRONT_SLOT_S   = 40e-9
 FRONT_WINDOW_S = 10e-9
+RAMP_V         = 0.3
+RAMP_SETTLE_S  = 20e-9
+RAMP_S         = 40e-9
 GAIN_STEP_V    = 2e-3
 EDGE_S         = 1e-9
 BIAS_SETTLE_S  = 2e-6
@@ -92,6 +95,16 @@ print {saved}
 # Input side
 # ----------------------------------------------------------------------------
 
+def _front_circuit(supply, collector):
+    return f"""xinbuf  inp inn p0 n0 vcc 0 pdb vga_inbuf
+xladder {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} 0 vga_ladder
+xdac    code0 code1 code2 code3 code4 code5 p0 n0 p15 n15 vbn vcc 0 vga_dac
+xpairs  {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} ca cb vbt pdb vcc 0 vga_pairs
+{supply}
+vca  ca  0 {collector}
+vcb  cb  0 {collector}"""
+
+
 def front(voltages, collector_v):
     """Bias, input followers, ladders, DAC and the array as the taps' load.
 
@@ -102,13 +115,7 @@ def front(voltages, collector_v):
     """
     taps = " ".join(f"v(p{k}) v(n{k})" for k in range(TAPS))
     return f"""{_bias_sources(voltages)}
-xinbuf  inp inn p0 n0 vcc 0 pdb vga_inbuf
-xladder {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} 0 vga_ladder
-xdac    code0 code1 code2 code3 code4 code5 p0 n0 p15 n15 vbn vcc 0 vga_dac
-xpairs  {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} ca cb vbt pdb vcc 0 vga_pairs
-vvcc vcc 0 dc {{vdd}}
-vca  ca  0 dc {collector_v}
-vcb  cb  0 dc {collector_v}
+{_front_circuit("vvcc vcc 0 dc {vdd}", f"dc {collector_v}")}
 {_staircase(FRONT_START_S, FRONT_SLOT_S, STEP_V)}
 {_input_pins("0")}
 {_code_pins()}
@@ -117,6 +124,45 @@ vcb  cb  0 dc {collector_v}
 save v(inp) v(inn) {taps}
 tran 0.2n {FRONT_START_S + CODES * FRONT_SLOT_S:.6g} {FRONT_START_S * 0.9:.6g} 0.5n
 wrdata front.txt v(inp) v(inn) {taps}
+.endc"""
+
+
+def ramp_slot():
+    return RAMP_SETTLE_S + 2 * RAMP_S
+
+
+def ramps(collector_v):
+    """The front block on its own bias cell, the input ramped across +-RAMP_V
+    and back at every code.
+
+    At the same input the taps sit lower on the rising ramp than on the
+    falling one, by the lag of each tap times its slope. The emitters
+    couple into vbt through the tails, and the bias cell holds vbt only
+    weakly, so the tail currents move with the slope as well.
+    """
+    taps = " ".join(f"v(p{k}) v(n{k})" for k in range(TAPS))
+    slot = ramp_slot()
+    points = [(0.0, -RAMP_V)]
+    for code in range(CODES):
+        rise = BIAS_SETTLE_S + code * slot + RAMP_SETTLE_S
+        points += [(rise, -RAMP_V), (rise + RAMP_S, RAMP_V), (rise + 2 * RAMP_S, -RAMP_V)]
+    drive = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    # The run starts from zero with uic, the supply, the collectors and the
+    # input common mode rising together; every .op tried, powered or not,
+    # failed in the bias cell.
+    return f"""xbias pd {" ".join(BIAS_NODES)} pdb vcc 0 vga_bias
+vpd  pd  0 dc 0
+{_front_circuit("vvcc vcc 0 dc 0 pwl(0 0 20n {vdd})", f"dc 0 pwl(0 0 20n {collector_v})")}
+vlift lift 0 dc {-COMMON_V} pwl(0 {-COMMON_V} 20n 0)
+vdm  dm  0 pwl({drive})
+{_code_sources(BIAS_SETTLE_S, slot)}
+{_input_pins("lift")}
+{_code_pins()}
+
+.control
+save v(inp) v(inn) {taps} i(vca) i(vcb)
+tran 1n {BIAS_SETTLE_S + CODES * slot:.6g} {BIAS_SETTLE_S * 0.9:.6g} 1n uic
+wrdata ramps.txt v(inp) v(inn) {taps} i(vca) + i(vcb)
 .endc"""
 
 
@@ -221,25 +267,30 @@ print load_noise
 # Whole IP
 # ----------------------------------------------------------------------------
 
+def _code_sources(start, slot):
+    """Code pins that step to the next code at the start of every slot."""
+    bits = [[(0.0, 0.0)] for _ in range(6)]
+    for code in range(CODES):
+        begin = start + code * slot
+        for bit in range(6):
+            level = (code >> bit) & 1
+            if level != bits[bit][-1][1]:
+                bits[bit] += [(begin, bits[bit][-1][1]), (begin + EDGE_S, level)]
+    return "\n".join(f"vc{bit} s{bit} 0 pwl({' '.join(f'{time:.6g} {{{level}*vdd}}' for time, level in bits[bit])})"
+                     for bit in range(6))
+
+
 def _staircase(start, slot, step_v):
     """Code pins and input steps: each code holds for one slot, with the
     input at +step_v/2 for its first half and -step_v/2 for its second."""
     points = [(0.0, 0.0)]
-    bits = [[(0.0, 0.0)] for _ in range(6)]
     for code in range(CODES):
         begin = start + code * slot
         half = begin + slot / 2
         points += [(begin, points[-1][1]), (begin + EDGE_S, step_v / 2),
                    (half, step_v / 2), (half + EDGE_S, -step_v / 2)]
-        for bit in range(6):
-            level = (code >> bit) & 1
-            if level != bits[bit][-1][1]:
-                bits[bit] += [(begin, bits[bit][-1][1]), (begin + EDGE_S, level)]
-
-    lines = [f"vdm  dm  0 pwl({' '.join(f'{time:.6g} {value:.6g}' for time, value in points)})"]
-    lines += [f"vc{bit} s{bit} 0 pwl({' '.join(f'{time:.6g} {{{level}*vdd}}' for time, level in bits[bit])})"
-              for bit in range(6)]
-    return "\n".join(lines)
+    drive = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return f"vdm  dm  0 pwl({drive})\n{_code_sources(start, slot)}"
 
 
 def whole(root):

@@ -7,9 +7,10 @@ The equations are those of the multi-tanh transconductor (van Lieshout,
 Design of a bipolar variable gain amplifier, sections 3.1.2, 3.2.1, 3.2.4
 and 3.2.6), with the terms that the block runs show to matter: the pair
 offsets that the ladder taps set at each code, each pair's own current,
-offset and emitter resistance, and the measured transfer of the load,
-clamp and output followers. Every parameter is a figure of a block run,
-read from a JSON file that the model bench writes.
+offset and emitter resistance, the lag of each tap behind the input pins
+and the coupling of the tails to the input's slope, and the measured
+transfer of the load, clamp and output followers. Every parameter is a
+figure of a block run, read from a JSON file that the model bench writes.
 
 Run as `python3 -m nagvara.model PARAMETERS.json` for a table by code.
 """
@@ -21,13 +22,16 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-BOLTZMANN   = 1.380649e-23
-CHARGE      = 1.602176634e-19
-CODES       = 64
-PAIRS       = 16
-OUTPUT_VPP  = 1.0
-HD3_SAMPLES = 256
-STEP_V      = 1e-5
+BOLTZMANN    = 1.380649e-23
+CHARGE       = 1.602176634e-19
+CODES        = 64
+PAIRS        = 16
+OUTPUT_VPP   = 1.0
+TONE_HZ      = 5e6
+LAG_LEVELS   = 23
+LAG_LEVELS_V = np.linspace(-0.22, 0.22, LAG_LEVELS)
+HD3_SAMPLES  = 256
+STEP_V       = 1e-5
 
 
 def thermal_voltage(celsius):
@@ -50,6 +54,8 @@ class Parameters:
     pair_emitter_ohm: np.ndarray    # emitter and base resistance seen by each pair
     tap_offset_v: np.ndarray        # [code, pair] base-to-base voltage at zero input
     tap_gain: np.ndarray            # [code, pair] base-to-base voltage per pin voltage
+    tap_lag_s: np.ndarray           # [code, level, pair] lag of the base-to-base voltage behind the pins
+    tail_coupling_s_v: np.ndarray   # [code, level] relative change of every tail current per pin slope
     output_current_a: np.ndarray    # load table: array current ...
     output_voltage_v: np.ndarray    # ... and the differential output it gives
     ladder_p_ohm: np.ndarray        # segment resistances, p side
@@ -96,6 +102,8 @@ def load(path):
         pair_emitter_ohm=_array(data, "pair_emitter_ohm", (PAIRS,)),
         tap_offset_v=_array(data, "tap_offset_v", (CODES, PAIRS)),
         tap_gain=_array(data, "tap_gain", (CODES, PAIRS)),
+        tap_lag_s=_array(data, "tap_lag_s", (CODES, LAG_LEVELS, PAIRS)),
+        tail_coupling_s_v=_array(data, "tail_coupling_s_v", (CODES, LAG_LEVELS)),
         output_current_a=_array(data, "output_current_a", (table,)),
         output_voltage_v=_array(data, "output_voltage_v", (table,)),
         ladder_p_ohm=_array(data, "ladder_p_ohm", (PAIRS - 1,)),
@@ -153,8 +161,37 @@ def pair_state(parameters, drive):
 def array_current(parameters, code, pins_v):
     """Differential output current of the sixteen pairs (section 3.2.1)."""
     pins_v = np.asarray(pins_v, dtype=float)
-    drive = (parameters.tap_offset_v[code] + parameters.tap_gain[code] * pins_v[..., None])
+    return pairs_current(parameters, code, pins_v[..., None])
+
+
+def pairs_current(parameters, code, seen_v):
+    """Output current when pair k sees the pin voltage seen_v[..., k]."""
+    drive = parameters.tap_offset_v[code] + parameters.tap_gain[code] * seen_v
     return np.sum(parameters.pair_current_a * pair_state(parameters, drive), axis=-1)
+
+
+def seen_by_pairs(parameters, code, pins_v, slope_v_s):
+    """The pin voltage as each pair sees it, behind the pins by its tap's lag.
+
+    To first order in the lag, pair k sees v - lag_k(v) dv/dt. The lag
+    follows the input, since the base charge that the pairs draw from the
+    taps changes as they steer.
+    """
+    lag = np.stack([np.interp(pins_v, LAG_LEVELS_V, parameters.tap_lag_s[code, :, pair])
+                    for pair in range(PAIRS)], axis=-1)
+    return pins_v[..., None] - lag * slope_v_s[..., None]
+
+
+def moving_current(parameters, code, pins_v, slope_v_s):
+    """Array current under an input that moves at slope_v_s.
+
+    The pairs see the lagged taps, and every tail current moves by
+    coupling(v) dv/dt relative to its rest, since the emitters couple
+    into vbt, which the bias cell holds only weakly.
+    """
+    coupling = np.interp(pins_v, LAG_LEVELS_V, parameters.tail_coupling_s_v[code])
+    seen = seen_by_pairs(parameters, code, pins_v, slope_v_s)
+    return (1 + coupling * slope_v_s) * pairs_current(parameters, code, seen)
 
 
 def output_voltage(parameters, current_a):
@@ -180,16 +217,25 @@ def gain(parameters, code):
     return (rise[1] - rise[0]) / (2 * STEP_V)
 
 
-def hd3(parameters, code):
+def hd3(parameters, code, tone_hz=TONE_HZ):
     """HD3 in dBc of a sine at the input that gives 1 Vpp at the output.
 
-    The model is static, so the figure holds at 5 MHz as far as the
-    output poles, near 100 MHz, leave the transfer unchanged.
+    The taps lag the pins by some hundreds of picoseconds, most at the
+    middle of the ladders and by an amount that changes as the pairs
+    steer, and the tails move with the input's slope. The pairs therefore
+    no longer share one input and one current, and the cancellation of
+    their third harmonics that the offsets set up at DC is lost in
+    proportion to the tone. Both terms are taken to first order in the
+    slope. The pairs, load and followers are otherwise static, which holds
+    while the output poles, near 100 MHz, leave the transfer unchanged.
     """
     phase = 2 * np.pi * np.arange(HD3_SAMPLES) / HD3_SAMPLES
 
     def harmonics(amplitude):
-        spectrum = np.fft.rfft(transfer(parameters, code, amplitude * np.sin(phase)))
+        pins = amplitude * np.sin(phase)
+        slope = 2 * np.pi * tone_hz * amplitude * np.cos(phase)
+        current = moving_current(parameters, code, pins, slope)
+        spectrum = np.fft.rfft(output_voltage(parameters, current))
         return 2 * np.abs(spectrum[1:4]) / HD3_SAMPLES
 
     wanted = OUTPUT_VPP / 2

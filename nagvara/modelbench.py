@@ -153,6 +153,47 @@ def front(runner, voltages, collector_v):
     return offset, gain, base
 
 
+def ramp_lags(time, pins, drive, total, gain):
+    """Tap lags and tail coupling at the model's lag levels, at every code.
+
+    A drive that lags by tau(v) sits at s(v) - g tau(v) dv/dt, so the rising
+    and falling ramps of one code differ by g tau(v) times the difference of
+    their slopes. The array's total current differs between them by its own
+    share of the slope, which the model applies to every tail.
+    """
+    slot = blocks.ramp_slot()
+    lags = np.zeros((blocks.CODES, len(model.LAG_LEVELS_V), len(drive)))
+    coupling = np.zeros((blocks.CODES, len(model.LAG_LEVELS_V)))
+    for code in range(blocks.CODES):
+        rise = blocks.BIAS_SETTLE_S + code * slot + blocks.RAMP_SETTLE_S
+        ramps = []
+        for begin in (rise, rise + blocks.RAMP_S):
+            inside = (time >= begin) & (time < begin + blocks.RAMP_S)
+            if np.count_nonzero(inside) < 10:
+                raise BenchError(f"fewer than ten points on a ramp of code {code} in ramps.txt")
+            level = pins[inside]
+            if np.ptp(level) < 2 * np.max(np.abs(model.LAG_LEVELS_V)):
+                raise BenchError(f"the ramps of code {code} do not span the lag levels")
+            order = np.argsort(level)
+            slope = np.polyfit(time[inside], level, 1)[0]
+            found = [np.interp(model.LAG_LEVELS_V, level[order], signal[inside][order])
+                     for signal in [*drive, total]]
+            ramps.append((slope, np.array(found)))
+        (rising, up), (falling, down) = ramps
+        lags[code] = ((down[:-1] - up[:-1]) / (gain[code][:, None] * (rising - falling))).T
+        coupling[code] = (up[-1] - down[-1]) / ((up[-1] + down[-1]) / 2 * (rising - falling))
+    return lags, coupling
+
+
+def front_lags(runner, collector_v, gain):
+    runner.run("ramps", blocks.ramps(collector_v))
+    time, signals = read(runner, "ramps.txt", 3 + 2 * blocks.TAPS)
+    waves = np.array(signals)
+    # pair k: QA base p<k>, QB base n<15-k>
+    drive = waves[2:-1:2] - waves[3:-1:2][::-1]
+    return ramp_lags(time, waves[0] - waves[1], drive, waves[-1], gain)
+
+
 def pair_array(runner, thermal_v):
     """Current, offset and emitter resistance of each pair from its sweep."""
     current, offset, emitter = [], [], []
@@ -235,6 +276,7 @@ def parameters(runner):
                                                             TABLE_REACH * rest)
 
     tap_offset, tap_gain, base_v = front(runner, voltages, collector_v)
+    tap_lag, tail_coupling = front_lags(runner, collector_v, tap_gain)
     pairs_log = runner.run("pairs", blocks.pairs(voltages, base_v, collector_v))
     current, offset, emitter = pair_array(runner, thermal_v)
     base_noise, tail_noise = pair_noise(pairs_log, current, offset, emitter, thermal_v)
@@ -246,6 +288,8 @@ def parameters(runner):
         "pair_emitter_ohm": emitter.tolist(),
         "tap_offset_v": tap_offset.tolist(),
         "tap_gain": tap_gain.tolist(),
+        "tap_lag_s": tap_lag.tolist(),
+        "tail_coupling_s_v": tail_coupling.tolist(),
         "output_current_a": table_a.tolist(),
         "output_voltage_v": table_v.tolist(),
         "ladder_p_ohm": resistance["p"].tolist(),

@@ -25,6 +25,8 @@ def parameters(currents, offsets, tap_offsets, emitter_ohm=0.0):
         pair_emitter_ohm=np.full(model.PAIRS, emitter_ohm),
         tap_offset_v=np.asarray(tap_offsets, dtype=float),
         tap_gain=np.ones((model.CODES, model.PAIRS)),
+        tap_lag_s=np.zeros((model.CODES, model.LAG_LEVELS, model.PAIRS)),
+        tail_coupling_s_v=np.zeros((model.CODES, model.LAG_LEVELS)),
         output_current_a=table_a,
         output_voltage_v=LOAD_OHM * table_a,
         ladder_p_ohm=np.zeros(model.PAIRS - 1),
@@ -101,6 +103,39 @@ def test_aligned_pairs_act_as_one_pair():
     one = single_pair(PAIR_A)
     assert model.gain(aligned, 0) == pytest.approx(model.gain(one, 0), rel=1e-9)
     assert model.hd3(aligned, 0) == pytest.approx(model.hd3(one, 0), abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Tap lags and tail coupling
+# ----------------------------------------------------------------------------
+
+def test_common_tap_lag_leaves_hd3_unchanged():
+    table = ideal_ladder(1e-3)
+    lagged = ideal_ladder(1e-3)
+    lagged.tap_lag_s[:] = 700e-12
+    assert model.hd3(lagged, 32) == pytest.approx(model.hd3(table, 32), abs=1e-6)
+
+
+def test_lag_that_rises_with_level_gives_its_own_third_harmonic():
+    # lag = k v^2 on v = A sin t: -k A^3 w sin^2 t cos t holds k A^3 w / 4 at 3w
+    table = single_pair(PAIR_A)
+    rise = 2e-9
+    table.tap_lag_s[0] = rise * model.LAG_LEVELS_V[:, None] ** 2
+    amplitude, omega = 0.2, 2 * np.pi * model.TONE_HZ
+    phase = 2 * np.pi * np.arange(model.HD3_SAMPLES) / model.HD3_SAMPLES
+    seen = model.seen_by_pairs(table, 0, amplitude * np.sin(phase),
+                               omega * amplitude * np.cos(phase))[:, 0]
+    spectrum = 2 * np.abs(np.fft.rfft(seen)) / model.HD3_SAMPLES
+    assert spectrum[3] == pytest.approx(rise * amplitude ** 3 * omega / 4, rel=0.02)
+
+
+def test_tail_coupling_scales_the_array_current_with_the_slope():
+    table = ideal_ladder(1e-3)
+    table.tail_coupling_s_v[5] = 4e-9 * model.LAG_LEVELS_V
+    pins = np.linspace(-0.2, 0.2, 9)
+    slope = np.full_like(pins, 3e6)
+    ratio = model.moving_current(table, 5, pins, slope) / model.array_current(table, 5, pins)
+    assert ratio == pytest.approx(1 + 4e-9 * pins * 3e6, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------

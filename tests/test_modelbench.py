@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from nagvara import blocks, modelbench
+from nagvara import blocks, model, modelbench
 
 THERMAL_V = 0.025865
 VOLTAGES  = {node: 1.0 for node in blocks.BIAS_NODES}
@@ -99,6 +99,42 @@ def test_front_gives_offsets_and_gain_of_each_pair(tmp_path):
     assert offset[10] == pytest.approx((15 - 2 * k) * 11e-3 / 2, abs=1e-9)
     assert gain[0] == pytest.approx(np.full(blocks.TAPS, 1.01), rel=1e-6)
     assert base == pytest.approx(1.7 - 15 * 1e-3 / 4, abs=1e-9)
+
+
+def write_ramps(folder, lag, coupling, span=blocks.RAMP_V):
+    """Pins ramped as in the ramps deck, taps that lag them by lag(v), and a
+    total current that moves by coupling(v) times their slope."""
+    slot = blocks.ramp_slot()
+    time = np.arange(0, blocks.BIAS_SETTLE_S + blocks.CODES * slot, 0.1e-9) + 0.05e-9
+    into = (time - blocks.BIAS_SETTLE_S) % slot - blocks.RAMP_SETTLE_S
+    slope = np.where(into < 0, 0.0, np.where(into < blocks.RAMP_S, 1, -1) * 2 * span / blocks.RAMP_S)
+    pins = np.where(into < 0, -span, span - np.abs(into - blocks.RAMP_S) * 2 * span / blocks.RAMP_S)
+    # p taps follow inp with gain 1.02, n taps follow inn with gain 1, each lagging by lag(v)
+    seen = pins - lag(pins) * slope
+    signals = [2.5 + pins / 2, 2.5 - pins / 2]
+    for k in range(blocks.TAPS):
+        signals += [1.7 + 1.02 * seen / 2 - k * 1e-3, 1.7 - seen / 2 - k * 1e-3]
+    # ngspice reports the current into each collector source as negative
+    signals.append(-3.2e-3 * (1 + coupling(pins) * slope))
+    columns(folder / "ramps.txt", time, *signals)
+
+
+def test_ramps_give_the_lag_of_each_pair_and_the_tail_coupling(tmp_path):
+    write_ramps(tmp_path, lambda level: 300e-12 + 2e-9 * level ** 2,
+                lambda level: 1e-9 * level)
+    gain = np.full((blocks.CODES, blocks.TAPS), 1.01)
+    lags, coupling = modelbench.front_lags(Records(tmp_path), 1.9, gain)
+    expected = 300e-12 + 2e-9 * model.LAG_LEVELS_V ** 2
+    assert lags == pytest.approx(np.broadcast_to(expected[None, :, None], lags.shape), abs=2e-12)
+    expected = np.broadcast_to(1e-9 * model.LAG_LEVELS_V, coupling.shape)
+    assert coupling == pytest.approx(expected, rel=1e-3, abs=1e-13)
+
+
+def test_ramps_short_of_the_lag_levels_fail(tmp_path):
+    write_ramps(tmp_path, lambda level: 300e-12 + 0 * level, lambda level: 0 * level, span=0.1)
+    gain = np.full((blocks.CODES, blocks.TAPS), 1.01)
+    with pytest.raises(modelbench.BenchError, match="do not span"):
+        modelbench.front_lags(Records(tmp_path), 1.9, gain)
 
 
 # ----------------------------------------------------------------------------
