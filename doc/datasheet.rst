@@ -176,7 +176,10 @@ reasons, and CI prints that list at the end of every run.
 
    HD3 at 1 Vpp differential output and 5 MHz against code, from the model
    (lines), with the transistor figures of the rows hd3_top, hd3_mid and
-   hd3_bottom at codes 0, 32 and 63 (points).
+   hd3_bottom at codes 0, 32 and 63 (points). The lines are from the static
+   model of that run, before it took in the taps' lag and the tails'
+   coupling to the input's slope, so at ss_3v15_m20c they fall 26 to 29 dB
+   below the points at codes 32 and 63 (design failures, section 22).
 
 5 Power-down and wake
 ---------------------
