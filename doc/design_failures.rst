@@ -447,62 +447,108 @@ settled halves move by less than 2e-5 of the step in their last 20 ns.
 22 Model HD3 at codes 32 and 63 when cold
 -----------------------------------------
 
-The model meets the transistors on HD3 at code 0 at every corner and at
-codes 32 and 63 when hot, but not when cold. In signoff sim runs of the
-model bench (nominal, schematic with the extracted array) against the
-hd3 bench of the clean-clone CI run of 2f84fbb, the figures were:
+The model's HD3 at codes 32 and 63 at ss_3v15_m20c was 26 to 29 dB under
+the transistors' because the model was static, and the missing term grows
+with the tone. The hd3 bench on the schematic at ss_3v15_m20c, with the
+tone moved in scratch copies of the deck and the output held at 1 Vpp,
+gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Code 32
+     - Code 63
+   * - 1 MHz
+     - -72.0 dBc
+     - -69.5 dBc
+   * - 2 MHz
+     - -67.9 dBc
+     - -64.6 dBc
+   * - 5 MHz
+     - -63.1 dBc
+     - -60.3 dBc
+   * - 10 MHz
+     - -59.2 dBc
+     - -57.4 dBc
+
+At 5 MHz and code 32, copies of the run with one part changed at a time
+left the figure within 0.4 dB when self-heating was turned off in every
+npn13G2, when the load's PMOS junctions or the clamps were removed, when
+the 2 pF loads were cut to 1 fF, when the CMFB loop was held after
+settling, and when the transit time or the collector-base capacitance of
+every HBT was cut to 1 %. The output path driven by ideal currents gave
+-78.8 dBc against -79.3 dBc from its DC table. The front block driven by
+the tone gave an array current HD3 of -67.3 dBc, against -85.3 dBc when
+the taps were driven by ideal sources. Cutting the pairs' base-emitter
+capacitance to 1 % gave -68.2 dBc, and holding vbt by a source gave
+-67.2 dBc.
+
+Two terms are therefore at work, and both are in proportion to the
+slope of the input. The taps lag the pins by 500 to 750 ps, most at the
+middle of the ladders, and the lag changes by up to 200 ps as the pairs
+steer, because their base charge loads the ladders. The pairs then see
+the tone at different phases, and the cancellation of their third
+harmonics is lost. The pairs' emitters also couple into vbt through the
+tails, and the bias cell holds vbt only weakly, so every tail current
+moves with the slope. The model now takes both in to first order. Pair k
+sees v - lag_k(v) dv/dt, and every tail current is scaled by
+1 + coupling(v) dv/dt. Both come from the block run ramps of the model
+bench, in which the front block runs on its own bias cell and the input
+is ramped across +-0.3 V and back at every code. The model bench against
+the hd3 bench, both on the schematic at 5 MHz with the npn clamp, gave
+the following figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model, code 0
-     - Transistors, code 0
-     - Model, code 32
-     - Transistors, code 32
-     - Model, code 63
-     - Transistors, code 63
+     - Code 0, model and transistors
+     - Code 32, model and transistors
+     - Code 63, model and transistors
+   * - tt_3v30_27c
+     - -51.79 and -51.93 dBc
+     - -66.82 and -67.76 dBc
+     - -64.49 and -65.96 dBc
    * - ss_3v15_m20c
-     - -49.26 dBc
-     - -49.35 dBc
-     - -91.0 dBc
-     - -62.2 dBc
-     - -85.8 dBc
-     - -59.8 dBc
+     - -49.18 and -49.37 dBc
+     - -64.39 and -63.14 dBc
+     - -63.51 and -60.27 dBc
    * - ff_3v45_85c
-     - -50.82 dBc
-     - -50.65 dBc
-     - -57.3 dBc
-     - -57.6 dBc
-     - -58.7 dBc
-     - -60.0 dBc
+     - -50.80 and -50.65 dBc
+     - -57.21 and -57.65 dBc
+     - -58.51 and -60.10 dBc
 
-When hot, the output path's DC transfer (load, clamp and followers, from
-the load run) carries the HD3 of the middle and bottom codes, as the
-model shows. When cold, neither that transfer nor the taps' DC
-nonlinearity explains the transistors' figure: a DC sweep of the front
-end at code 63 and ss to +-0.3 V, given to the model in place of the
-linear taps, moved its HD3 from -85.8 to -97.4 dBc, not toward -59.8. The
-missing term is therefore none of the DC terms of the blocks. It may act
-only at 5 MHz or only with the CMFB loop closed, and it was not found, so
-the static model leaves it out. It bears on no row: model_hd3 is judged
-on the model, and the transistor rows stay on the hd3 bench.
+The model meets the transistors within 1.6 dB everywhere except at code
+63 at ss_3v15_m20c, where it is 3.2 dB under. At 0.2 MHz the transistors
+still give -76.8 dBc at code 32 against -88.6 dBc from the model. That
+term is in none of the block runs and is left open in signoff/pending.
+It bears on no row, since model_hd3 is judged on the model.
 
 23 Whole IP: awake operating point, fourth attempt
 --------------------------------------------------
 
-Scratch runs of the whole IP on the schematic (code 0, inputs at 2.5 V,
-pd low) took the three steps below in turn. Each figure is from one such
-run at the corner named.
+Scratch runs of the whole IP (code 0, inputs at 2.5 V, pd low) took the
+steps below in turn. Each figure is from one such run at the corner
+named, on the schematic unless it says the extracted array.
 
-Attempt 1 was the clamp. The load's two clamp diodes (QDP, QDN) sit at
-exactly 0 V at balance, and a lone npn13G2 between -0.5 V and +0.2 V does
-not converge in plain Newton. An .op seeded with .nodeset on every node
-from the end of a 2 us wake transient converged in plain Newton in 1 to
-3 s at tt, ss and ff once the two diodes were deleted, with self-heating
-on or off. With the diodes in place the same seeded .op needed gmin
-stepping (15 to 35 s with self-heating off) or failed (self-heating on)
-at tt and ff. CLAMP_RESULT
+Attempt 1 was the clamp. The load's two clamp diodes (npn13G2, QDP and
+QDN) sat at exactly 0 V at balance. An .op seeded with .nodeset from the
+end of a 2 us wake transient converged in plain Newton in 1 to 3 s at
+tt, ss and ff once the two diodes were deleted, with self-heating on or
+off. With the diodes in place the same seeded .op needed gmin stepping
+(15 to 35 s, self-heating off) or failed (self-heating on) at tt and ff.
+An npn held a little forward does not help: on the hbt_bcs card at 85 C
+a lone npn13G2 with Vce at 0 needs gmin stepping up to a Vbe of about
+0.5 V. A clamp whose npn rested at 0.28 V to 0.42 V (bases one VBE above a
+reference 0.9 V below vcc) converged at tt and ss but not at ff, and
+moved HD3 at code 0 at ff by 1.05 dB. An hv PMOS diode is too soft when
+hot (4 uA at 0.5 V at ff for 20u/0.45u). The clamp is now two HV nmos
+diodes with their bulk on gnd (MDP, MDN, 400u/0.45u). The body effect of
+the 2.6 V to 2.9 V load nodes lifts their threshold, so at 0.5 V, the
+peak difference at 1 Vpp, they pass 2 nA at ff, and 1 mA at 0.95 V to
+1.1 V. A MOS device at 0 V converges in Newton, so no npn of the
+schematic sits off when awake.
 
 Attempt 2 was self-heating. The dissipation of each npn13G2 at tt, read
 from the seeded .op (instance parameter p), is given in the following
@@ -516,58 +562,98 @@ Nx = 1).
      - Power an instance
      - Rise
      - selft
-   * - Output followers (QFP, QFN)
-     - 252 uW
-     - 2.8 K
-     - 1
    * - Load cascodes (QCP, QCN)
      - 366 uW
      - 4.1 K
+     - 1
+   * - Output followers (QFP, QFN)
+     - 252 uW
+     - 2.8 K
      - 1
    * - Input followers and their cascodes
      - 70 uW
      - 0.8 K
      - 0
-   * - Pair array, highest instance
-     - 11 uW
-     - 0.12 K
-     - 1
    * - Bias core, QD and QM
      - 33 uW at most
      - 0.37 K
      - 0
+   * - Pair array, highest instance
+     - 11 uW
+     - 0.12 K
+     - 1
 
 Self-heating stays on where the rise is a kelvin or more and the power
 moves with the signal. The input followers carry a fixed current at a
 nearly fixed Vce, so their 0.8 K rise is common to both sides and moves
-no figure, and self-heating is off there. The pair array keeps the kit's
-default, because its extracted netlist, on which every whole-IP row runs,
-carries Nx alone, and its rise is a tenth of a kelvin. From the default start, with
-the clamp diodes deleted, self-heating off everywhere made the .op
-converge by true gmin stepping at ss and ff (11 and 13 s) but not at tt.
-A seeded .op with self-heating on converged in plain Newton only when the
-thermal nodes of the self-heated devices were seeded too (ff, 1 s with
-them, source stepping failed without them).
+no figure. The pair array keeps the kit's default, because its extracted
+netlist, on which every whole-IP row runs, carries Nx alone. In signoff
+sim runs of the hd3 bench at ss_3v15_m20c on the extracted array, with
+the old clamp, turning self-heating off in the bias core and the input
+followers moved HD3 from -49.351 to -49.376 dBc at code 0 and from
+-59.801 to -59.822 dBc at code 63, against margins of 4.4 and 14.8 dB.
+From the default start, with the clamp diodes deleted, self-heating off
+everywhere made the .op converge by true gmin stepping at ss and ff (11
+and 13 s) but not at tt. A seeded .op with self-heating on converged in
+plain Newton only when the pair emitters and the thermal nodes of the
+self-heated devices were seeded too.
 
-Attempt 3 looked for the first NaN. From the default start at tt, with the
-clamp diodes deleted and self-heating off, plain Newton reached NaN on
-every node within its 100 iterations. With set ngdebug, dynamic gmin
+Attempt 3 looked for the first NaN. From the default start at tt, with
+the clamp diodes deleted and self-heating off, plain Newton reached NaN
+on every node within its 100 iterations. With set ngdebug, dynamic gmin
 stepping stalled at a gmin of 1.55e-8 S and true gmin stepping at
-8.6e-8 S, each backing off until its factor ran out. A homotopy that
-stalls at tens of nanosiemens has met a turning point, which points at a
-regenerative loop whose nodes carry currents of that order, the bias
-core and its start-up, rather than at a single device. The N ladder's
-rppd segments printed "V(i1,c) voltage is greater than specified by vmax"
-in the runs that converged at ss and ff as well, so those warnings are not
-the cause. The default start therefore stays unreliable at tt, which
-made the fourth attempt necessary.
+8.6e-8 S. A homotopy that stalls at tens of nanosiemens has met a turning
+point, which points at a regenerative loop whose nodes carry currents of
+that order, the bias core and its start-up, rather than at one device.
+The N ladder's rppd segments printed "V(i1,c) voltage is greater than
+specified by vmax" in the runs that converged at ss and ff as well, so
+those warnings are not the cause. The default start therefore stays
+unreliable at tt.
 
-Attempt 4 takes the operating point in two passes. benches/include/seed.sp
-holds .nodeset lines, set by parameters, on the pins, the vga_core nets,
-the bias core nets and the thermal nodes of the self-heated cascodes and
-followers. benches/include/settle.sp wakes the IP in a 2 us transient from
-the all-zero state of the unpowered circuit, sets the parameters from its
-last point, reloads the circuit and runs the .op. The run stops with exit
-status 1 if the .op is more than 1 mV from the settled transient on outp,
-outn, the loop node, vbt, vbn, vbp, vcb or vcm, and prints the difference
-as op_error_mv. SEEDED_RESULT
+Attempt 4 took the operating point in two passes. An include of .nodeset
+lines, set by parameters, on the pins, the vga_core nets, the bias core,
+the pair emitters, the followers' collectors, the load references, the
+CMFB amplifier and the thermal nodes of the self-heated devices, and a
+.control include that woke the IP in a 2 us transient from the all-zero
+state, set the parameters from its last point, reloaded the circuit and
+ran the .op, were written for the ac, codes, noise and cmfb benches and
+the model bench (commits 8539888 to f62fa34). Each run stopped with exit
+status 1 if the .op was more than 1 mV from the settled transient on
+outp, outn, the loop node, vbt, vbn, vbp, vcb or vcm. On the schematic,
+with the clamp removed in scratch netlists, every such .op converged in
+plain Newton and agreed within 2e-5 mV, at tt (noise 4.39 nV/rtHz, cmfb
+70.1 deg, gain 24.17 dB, range 13.29 dB, codes -0.114 dB, also in three
+mismatch samples), at ss (noise 4.20 nV/rtHz) and at ff (noise 4.59
+nV/rtHz, cmfb 67.9 deg), each run in under 2 minutes. With the HV nmos
+clamp the seeded .op converged in plain Newton in 2 to 4 s at all three
+corners (scratch runs, the seed of every subcircuit node at ff).
+
+On the extracted array it converged at ss but failed at tt and ff. The
+drawn array holds 32 dummy npn13G2, one at each end of each row, with
+collector, base and emitter shorted to the substrate ring. Added to the
+schematic, these 32 devices alone made the seeded .op at tt fail. A lone
+npn13G2 with self-heating on did not converge in plain Newton in any tie
+that leaves it off (all terminals at one node, or emitter, collector or
+both 1 V to 3.3 V above a grounded base), and the extracted netlist
+cannot turn self-heating off. gmin of 1e-11 to 1e-9 S, gshunt of
+1e-12 S, rshunt of 1e9 and 1e12 Ohm and spice3 gmin stepping did not
+help. Drawing the rows without the dummies broke the kit's substrate tie
+rules (pSD enclosure of the ring's Activ, 0.20 um), which the script
+cannot mend with the diffusion layers that Magic offers. The benches
+therefore keep their transients and the DC break of the loop. The next
+step is a dummy that conducts a little: the dummies as diodes in series
+stacks of six from pdb to gnd would sit near 0.55 V a junction awake and
+carry nothing in power-down. This is the fourth recorded attempt, and
+the awake .op stays in signoff/pending.
+
+24 Input followers: collector nodes in power-down, fourth tie
+-------------------------------------------------------------
+
+A fourth tie of collector_p and collector_n was tried: an HV PMOS on pdb
+from each to its own input, as the ladder tops are tied. The cascode of
+each follower (QCp, QCn) has its base at vcc, so with its emitter held at
+the input it conducts from vcc into the input source, and the sleep bench
+at ff_3v45_85c gave 167.5 uA (signoff sim on the schematic). The tie was
+taken out. A tie that holds these nodes must also take the cascode base
+off vcc in power-down, for example a PMOS from vcc on pd and a PMOS to the
+input on pdb at that base, and the nodes stay in signoff/pending.

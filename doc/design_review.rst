@@ -253,3 +253,33 @@ covers it, and says plainly where the fault is still open.
        cascode sees at most about VBE plus 0.57 V at wake.
      - vce at 3.45 V, -20 C
 
+   * - 26
+     - Awake at tt and ff. The load's two npn clamp diodes sit at exactly
+       0 V at balance, and ngspice-45 cannot converge an npn13G2 there in
+       plain Newton, even from a seed at the solution.
+     - Blocks binding rows
+     - HV nmos clamp diodes (MDP, MDN) with their bulk on gnd, which pass
+       2 nA at 0.5 V and about 1 mA at 0.95 V to 1.1 V.
+     - Seeded .op on the schematic at tt, ss and ff; hd3 at code 0, vce,
+       sleep and power (design failures, section 23)
+   * - 27
+     - Self-heating on every npn13G2, the kit's default, puts a thermal
+       node on the bias core at 1.2 uA an instance and on the input
+       followers, whose rise moves no figure, and each such node must be
+       solved too.
+     - Other
+     - selft from dissipation: off in the bias core and the input
+       followers, on in the cascodes and output followers, and the kit's
+       default in the drawn array, whose extraction carries Nx alone.
+     - hd3 at ss_3v15_m20c, codes 0 and 63, before and after (design
+       failures, section 23)
+   * - 28
+     - Awake on the extracted array at tt and ff. The array's 32 dummy
+       npn13G2, shorted to the substrate, sit off with self-heating on, so
+       no seeded .op converges, while the schematic's does. The first NaN
+       from the default start comes from a gmin homotopy that stalls near
+       1e-8 S in the bias core loop, not from the ladder's vmax warnings.
+     - Blocks binding rows
+     - None yet. The benches keep their transients. Dummies that conduct
+       a little, in diode stacks from pdb to gnd, are the next step.
+     - signoff/pending (cmfb-dc-state, noise, cmfb_stability)
