@@ -206,10 +206,9 @@ small"), after the NaN of the npn self-heating model that every start
 reports. The sleep bench is the one bench that still starts from the
 powered-down .op (Design failures, section 17).
 
-With self-heating turned off in the bias core and the input followers and
-the HV nmos clamp in the load, a signoff sim run of the sleep bench at
-ss_3v15_m20c_rbcs on the extracted array found its powered-down .op and
-gave 0.000125 uA. The other crossings were not run again after that
+With self-heating turned off in the bias core and the input followers, a
+signoff sim run of the sleep bench at ss_3v15_m20c_rbcs on the extracted
+array found its powered-down .op and gave 0.00013 uA. The other crossings were not run again after that
 change.
 
 An earlier run on commit 4e09bbf, before the transient benches started

@@ -543,12 +543,17 @@ a lone npn13G2 with Vce at 0 needs gmin stepping up to a Vbe of about
 0.5 V. A clamp whose npn rested at 0.28 V to 0.42 V (bases one VBE above a
 reference 0.9 V below vcc) converged at tt and ss but not at ff, and
 moved HD3 at code 0 at ff by 1.05 dB. An hv PMOS diode is too soft when
-hot (4 uA at 0.5 V at ff for 20u/0.45u). The clamp is now two HV nmos
-diodes with their bulk on gnd (MDP, MDN, 400u/0.45u). The body effect of
-the 2.6 V to 2.9 V load nodes lifts their threshold, so at 0.5 V, the
-peak difference at 1 Vpp, they pass 2 nA at ff, and 1 mA at 0.95 V to
-1.1 V. A MOS device at 0 V converges in Newton, so no npn of the
-schematic sits off when awake.
+hot (4 uA at 0.5 V at ff for 20u/0.45u). Two HV nmos diodes with their
+bulk on gnd (400u/0.45u) were tried last. The body effect of the 2.6 V to
+2.9 V load nodes lifts their threshold, so at 0.5 V, the peak difference
+at 1 Vpp, they pass 2 nA at ff, and 1 mA at 0.95 V (ff) to 1.1 V (ss).
+In signoff sim runs on the extracted array they improved HD3 at code 0 at
+ff from -50.65 to -50.93 dBc, left it at -49.39 dBc at ss, gave 18.69 mW
+at tt and 0.0042 uA asleep at ff, but the softer knee when cold raised
+vce on the 1.2 Vpp overload at ss to 1.690 V at 3.15 V and 1.709 V at
+3.45 V (code 0), over the 1.6 V row, and their capacitance cut the
+bandwidth at ss from 101 to 84.3 MHz. The npn clamp diodes were therefore
+kept.
 
 Attempt 2 was self-heating. The dissipation of each npn13G2 at tt, read
 from the seeded .op (instance parameter p), is given in the following
@@ -626,7 +631,9 @@ plain Newton and agreed within 2e-5 mV, at tt (noise 4.39 nV/rtHz, cmfb
 mismatch samples), at ss (noise 4.20 nV/rtHz) and at ff (noise 4.59
 nV/rtHz, cmfb 67.9 deg), each run in under 2 minutes. With the HV nmos
 clamp the seeded .op converged in plain Newton in 2 to 4 s at all three
-corners (scratch runs, the seed of every subcircuit node at ff).
+corners (scratch runs, the seed of every subcircuit node at ff). With the
+npn clamp it does not, so on the schematic too the seeded .op needs a
+clamp that meets vce when cold.
 
 On the extracted array it converged at ss but failed at tt and ff. The
 drawn array holds 32 dummy npn13G2, one at each end of each row, with

@@ -258,10 +258,10 @@ covers it, and says plainly where the fault is still open.
        0 V at balance, and ngspice-45 cannot converge an npn13G2 there in
        plain Newton, even from a seed at the solution.
      - Blocks binding rows
-     - HV nmos clamp diodes (MDP, MDN) with their bulk on gnd, which pass
-       2 nA at 0.5 V and about 1 mA at 0.95 V to 1.1 V.
-     - Seeded .op on the schematic at tt, ss and ff; hd3 at code 0, vce,
-       sleep and power (design failures, section 23)
+     - None yet. HV nmos diodes with their bulk on gnd converge and leave
+       HD3 alone, but their knee when cold lifts vce on overload to
+       1.709 V at ss, and an npn held forward does not converge at ff.
+     - signoff/pending (cmfb-dc-state), design failures section 23
    * - 27
      - Self-heating on every npn13G2, the kit's default, puts a thermal
        node on the bias core at 1.2 uA an instance and on the input

@@ -210,10 +210,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -700 -400 0 0 {name=MTP l=1u w=1440u ng=60 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=489.6p ad=489.6p ps=2880.68u pd=2880.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -400 0 1 {name=MTN l=1u w=1440u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=489.6p ad=489.6p ps=2880.68u pd=2880.68u}
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 -200 0 0 {name=MDP l=0.45u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=136p ad=136p ps=800.68u pd=800.68u}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -60 0 1 {name=MDN l=0.45u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=136p ad=136p ps=800.68u pd=800.68u}
+C {sg13g2_pr/npn13G2.sym} -20 -200 0 0 {name=QDP model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 20 -60 0 1 {name=QDN model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -400 0 0 {name=MTXN l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -400 0 0 {name=MTXP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -248,13 +246,14 @@ C {lab_pin.sym} 580 80 0 1 {name=l4 lab=vbn}
 T {3.2u/2u: 10 uA} 420 120 0 1 0.2 0.2 {}
 C {lab_pin.sym} 40 -200 0 1 {name=l5 lab=gnd}
 C {lab_pin.sym} -40 -60 0 0 {name=l6 lab=gnd}
-T {400u/0.45u ng=20} 140 -250 0 0 0.2 0.2 {}
-T {400u/0.45u ng=20} -160 -40 0 1 0.2 0.2 {}
-T {HV nmos diodes, bulk on gnd: the body effect of the
-2.6 V to 2.9 V load nodes lifts Vth, so they pass under
-2 nA at 0.5 V (1 Vpp) and about 1 mA at 0.95 V to 1.1 V.
-An npn clamp would sit at 0 V at rest, which ngspice
-cannot converge in plain Newton.} -200 40 0 0 0.2 0.2 {}
+T {Nx=1: least current
+at 0.5 V} 140 -250 0 0 0.2 0.2 {}
+T {Nx=1: least current
+at 0.5 V} -160 -40 0 1 0.2 0.2 {}
+T {Knee of 10 uA at 0.65 V (85 C) to 0.79 V (-20
+C).
+Keep Nx=1, since a larger diode passes more at
+0.5 V.} -200 40 0 0 0.2 0.2 {}
 T {vbn rises before the tails are released, so the
 sinks pull the pair collectors a full VBE below
 vcb first.
