@@ -35,6 +35,15 @@ planted faults caught, and every open row in signoff/pending with its
 figure and reason. The datasheet (doc/datasheet.rst) gives the full table
 and plots of the same run.
 
+Since that run, self-heating is off in the bias core and the input
+followers (a move of 0.025 dB in HD3 at ss_3v15_m20c, design failures
+section 23), the vce bench runs shorter windows (1.580 V at ss, -20 C,
+3.15 V in a signoff sim run on the extracted array), and the model takes
+in the taps' lag and the tails' coupling to the input's slope, which
+brings its HD3 within 3 dB of the transistors at codes 0, 32 and 63 at
+every corner but ss code 63 (schematic runs, design failures section 22).
+The model rows in the table are from the static model of that run.
+
 | Row | Limit | Result |
 |---|---|---|
 | gain_top | at least 18 dB | 24.10 dB (ss) |
