@@ -664,3 +664,27 @@ at ff_3v45_85c gave 167.5 uA (signoff sim on the schematic). The tie was
 taken out. A tie that holds these nodes must also take the cascode base
 off vcc in power-down, for example a PMOS from vcc on pd and a PMOS to the
 input on pdb at that base, and the nodes stay in signoff/pending.
+
+25 Pair array: row dummies at 0 V
+---------------------------------
+
+The 32 edge dummies of the drawn pair array had collector, base and emitter
+on the substrate ring. An npn13G2 held at exactly 0 V does not converge in
+ngspice's plain Newton with the kit's VBIC card, so these devices alone
+stopped the seeded operating point of the whole IP on the extracted array
+(section 23). Each dummy is now a diode, with base and collector on the net
+dmy and the emitter on the ring. The dummies keep their places at the row
+ends, so the rows match as before, and dmy leaves the cell on a Metal5 bus
+to its own pin.
+
+An rhigh resistor in vga_core (w = 0.5 um, l = 82 um, about 266 kOhm)
+feeds dmy from pdb. The dummies carry 10.0 uA in all at tt (0.31 uA each),
+6.6 uA at ss_3v15_m20c and 16.6 uA at ff_3v45_85c (.op of the 32 diodes
+and the resistor alone), and nothing in power-down, where pdb is low. The
+array bench feeds dmy in the same way from vcc.
+
+A dummy's VBE is 0.635 V at tt_3v30_27c, from the .op of the array bench
+on the extracted array, rerun from the deck of the pairs sign-off run of
+this change with v(dmy) printed. That run passed DRC with no errors and
+LVS with the dummies matched as one merged npn13G2 of 32 emitters, and
+ended SIGNOFF PASS (array bandwidth 2330 MHz worst, at ss_3v15_m20c).
