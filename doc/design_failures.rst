@@ -688,3 +688,58 @@ on the extracted array, rerun from the deck of the pairs sign-off run of
 this change with v(dmy) printed. That run passed DRC with no errors and
 LVS with the dummies matched as one merged npn13G2 of 32 emitters, and
 ended SIGNOFF PASS (array bandwidth 2330 MHz worst, at ss_3v15_m20c).
+
+26 Whole IP: awake operating point, fifth attempt
+-------------------------------------------------
+
+Lone-device runs on the kit's card (plain Newton, one npn13G2 held by
+sources) set the bounds for any clamp. On hbt_bcs at 85 C a device needs a
+VBE of about 0.45 V to 0.5 V to converge, with Vce at 1 V or as a diode,
+against 0.3 V at 27 C. A clamp that rests that far forward passes several
+microamperes at the 0.5 V signal peak when hot, so no npn clamp can both
+converge and stay quiet. With self-heating on, a lone npn13G2 at 70 C or
+above failed even when forward-biased by a source, unless its thermal node
+was given a .nodeset. The extracted array's 512 thermal nodes have
+renumbered names, so their seed must come from the run itself.
+
+The clamp is now the emitter-base junction of the kit's substrate pnp
+(pnpMPA, a Gummel-Poon card that converges at 0 V), eight 2 um by 2 um
+devices a side. From DC sweeps of the devices alone, a side passes 10 uA
+at 0.63 V (ff_3v45_85c) to 0.80 V (ss_3v15_m20c) and 1 mA at 0.78 V to
+0.92 V, against 0.65 V to 0.79 V and 0.82 V to 0.94 V for the old npn
+diodes, and 0.18 uA at 0.5 V when hot. In signoff sim runs on the
+schematic with the extracted array, HD3 at code 0 was -50.68 dBc at ff
+(npn clamp -50.65) and -49.35 dBc at ss (unchanged), and the bandwidth
+107.2, 94.1 and 122.8 MHz at tt, ss and ff (was 115.8, 101.2 and
+133.2 MHz).
+
+The pnp's collector is the substrate, so about half the clamp current
+leaves the high load node to ground and pulls the load common mode down on
+a clamped edge. On the 1.2 Vpp overload at ss, -20 C and 3.15 V the output
+followers then reached 1.624 V (1.621 V at 3.45 V), over the 1.6 V row.
+Twelve and sixteen pnp a side gave 1.618 V and 1.613 V. A 20 pF collector
+bypass gave 1.554 V. Raising each follower's sink from 12 to 16 units
+(0.3 mA to 0.4 mA) gave 1.444 V with HD3 at ss unchanged at -49.35 dBc,
+and was kept. With the collector resistor cut to 1.35 kOhm as well, vce
+rose to 1.587 V. Power at tt is 19.40 mW.
+
+The operating point is now taken by nagvara.settle in two ngspice runs.
+The first wakes the IP from the all-zero state in a 2 us transient and
+writes every node voltage with wrnodev, device-internal and thermal nodes
+included (about 1440 nodes). The second loads them as .nodeset, runs .op,
+and stops the bench if the .op is more than 1 mV from the wake on outp,
+outn, the loop node, vbt, vbn, vbp, vcb and vcm, or if ngspice fell back
+to a transient operating point. With the pnp clamp and the dummies of
+section 25, the .op converged in plain Newton at tt, ss and ff, within
+0.005 mV of the wake, and the code-63 .op of the ac bench from the same
+seed as well. In signoff sim runs on the extracted array noise was 4.39,
+4.19 and 4.58 nV/rtHz and the CMFB phase margin 70.0, 73.6 and 68.1 deg
+at tt, ss and ff, and the ac bench gave 24.16 dB, a range of 13.33 dB and
+108.0 MHz at tt.
+
+The codes bench stays on its transient. An .op and .ac per code from the
+code-0 seed took about 20 s a code at tt, some codes only by source
+stepping. A DC sweep of the code (bits made from one swept source) did not
+finish in 15 minutes. Bits made with floor() in a behavioural source
+stopped the seeded .op outright, because ngspice's derivative of floor()
+is not usable in Newton, while bits made by comparisons did not.

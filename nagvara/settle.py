@@ -23,7 +23,7 @@ LIMIT_MV    = 1.0
 CHECK_NODES = ("outp", "outn", "xdut.vcmfb", "xdut.xcore.vbt", "xdut.xcore.vbn",
                "xdut.xcore.vbp", "xdut.xcore.vcb", "xdut.xcore.vcm")
 
-FIGURE   = re.compile(r"(?m)^([A-Za-z_]\w*) = (\S+)\s*$")
+FIGURE   = re.compile(r"(?m)^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FALLBACK = re.compile(r"(?i)transient op started")
 NODE     = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
 
