@@ -2,9 +2,10 @@ Nagvara ac bench
 * ============================================================================
 * ac.sp  Gain and bandwidth at codes 0 and 63
 * ============================================================================
+* The 1 mV tones keep the gain within 0.01 dB of its small-signal value; a
+* transient stands in for .ac until the awake .op is plain.
 
 .include $ROOT/spice/vga.spice
-.param code=0
 
 * ----------------------------------------------------------------------------
 * Pins
@@ -12,39 +13,56 @@ Nagvara ac bench
 
 .include $ROOT/benches/include/dut.sp
 .include $ROOT/benches/include/supply.sp
-.include $ROOT/benches/include/code.sp
 
-vdm dm  0    dc 0 ac 1
-vcm cm  lift dc 2.5
-esp sp  cm dm 0 0.5
-esn sn  cm dm 0 -0.5
+* 4 mV at 1 MHz and 1 mV at every other tone, peak differential
+bsp sp lift v = 2.5
++ + 0.002*sin(1e6*2*pi*time)
++ + 0.0005*sin(10e6*2*pi*time)
++ + 0.0005*sin(20e6*2*pi*time)
++ + 0.0005*sin(40e6*2*pi*time)
++ + 0.0005*sin(60e6*2*pi*time)
++ + 0.0005*sin(80e6*2*pi*time)
++ + 0.0005*sin(100e6*2*pi*time)
++ + 0.0005*sin(130e6*2*pi*time)
++ + 0.0005*sin(160e6*2*pi*time)
++ + 0.0005*sin(200e6*2*pi*time)
++ + 0.0005*sin(250e6*2*pi*time)
++ + 0.0005*sin(320e6*2*pi*time)
+bsn sn lift v = 2.5
++ - 0.002*sin(1e6*2*pi*time)
++ - 0.0005*sin(10e6*2*pi*time)
++ - 0.0005*sin(20e6*2*pi*time)
++ - 0.0005*sin(40e6*2*pi*time)
++ - 0.0005*sin(60e6*2*pi*time)
++ - 0.0005*sin(80e6*2*pi*time)
++ - 0.0005*sin(100e6*2*pi*time)
++ - 0.0005*sin(130e6*2*pi*time)
++ - 0.0005*sin(160e6*2*pi*time)
++ - 0.0005*sin(200e6*2*pi*time)
++ - 0.0005*sin(250e6*2*pi*time)
++ - 0.0005*sin(320e6*2*pi*time)
 rsp sp  inp 50
 rsn sn  inn 50
-vpd spd 0 pwl(0 0 {tsupply} {vdd} 50n {vdd} 51n 0)
+vpd spd 0 pwl(0 0 {tsupply} {vdd} 100n {vdd} 101n 0)
+
+* code 0, then 63 from 2 us
+vc0 s0 0 pwl(0 0 2u 0 2.001u {vdd})
+vc1 s1 0 pwl(0 0 2u 0 2.001u {vdd})
+vc2 s2 0 pwl(0 0 2u 0 2.001u {vdd})
+vc3 s3 0 pwl(0 0 2u 0 2.001u {vdd})
+vc4 s4 0 pwl(0 0 2u 0 2.001u {vdd})
+vc5 s5 0 pwl(0 0 2u 0 2.001u {vdd})
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 
 .control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn)
 
-* top gain
-save outp outn
-ac dec 40 100k 1G
-let gain_db = vdb(outp, outn)
-meas ac gain_top_db find gain_db at=1e6
-let corner_db = gain_top_db - 3
-meas ac bw_top_hz when gain_db=corner_db fall=1
-let bw_top_mhz = bw_top_hz / 1e6
-echo "bw_top_mhz = $&bw_top_mhz"
-set top_plot = $curplot
-
-* bottom gain
-alterparam code=63
-reset
-ac lin 1 1e6 1e6
-let gain_bottom_db = vdb(outp, outn)
-let gain_range_db = {$top_plot}.gain_top_db - gain_bottom_db
-echo "gain_range_db = $&gain_range_db"
+tran 0.2n 4u 1u 0.2n
+linearize v(outp) v(outn) v(inp) v(inn)
+wrdata ac.txt v(outp) - v(outn) v(inp) - v(inn)
 .endc
 .end

@@ -731,15 +731,20 @@ and stops the bench if the .op is more than 1 mV from the wake on outp,
 outn, the loop node, vbt, vbn, vbp, vcb and vcm, or if ngspice fell back
 to a transient operating point. With the pnp clamp and the dummies of
 section 25, the .op converged in plain Newton at tt, ss and ff, within
-0.005 mV of the wake, and the code-63 .op of the ac bench from the same
-seed as well. In signoff sim runs on the extracted array noise was 4.39,
-4.19 and 4.58 nV/rtHz and the CMFB phase margin 70.0, 73.6 and 68.1 deg
-at tt, ss and ff, and the ac bench gave 24.16 dB, a range of 13.33 dB and
-108.0 MHz at tt.
+0.005 mV of the wake. In signoff sim runs on the extracted array noise was
+4.39, 4.19 and 4.58 nV/rtHz and the CMFB phase margin 70.0, 73.6 and
+68.1 deg at tt, ss and ff, and an ac bench on the seeded .op gave
+24.16 dB, a range of 13.33 dB and 108.0 MHz at tt.
 
-The codes bench stays on its transient. An .op and .ac per code from the
-code-0 seed took about 20 s a code at tt, some codes only by source
-stepping. A DC sweep of the code (bits made from one swept source) did not
-finish in 15 minutes. Bits made with floor() in a behavioural source
-stopped the seeded .op outright, because ngspice's derivative of floor()
-is not usable in Newton, while bits made by comparisons did not.
+The ac and codes benches stay on their transients, because an .op at a
+code far from 0 does not converge in plain Newton from the code-0 seed. In
+the clean-clone CI run of commit 035765e the ac bench's code-63 .op at
+ss_3v15_m20c failed gmin and source stepping and fell back to a transient,
+after the followers' sinks were raised (it had converged before). In a
+scratch run at tt with the code pins altered in turn, codes 1 and 2
+converged in 4 to 10 s, and codes 31 to 63 each needed source stepping,
+about 110 s a code. A DC sweep of the code (bits made from one swept
+source) did not finish in 15 minutes, since the sweep's first point fails
+Newton from the seed. Bits made with floor() in a behavioural source
+stopped the seeded .op outright, while bits made by comparisons did not.
+A seed per group of codes, each from its own wake, is the next step.

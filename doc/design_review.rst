@@ -262,7 +262,7 @@ covers it, and says plainly where the fault is still open.
        side, whose card converges at 0 V. Its substrate current pulls the
        load common mode down on a clamped edge, so the output followers'
        sinks were raised to 0.4 mA (vce 1.444 V at ss, -20 C, 3.15 V).
-     - ac, noise and cmfb on the seeded .op at three corners, vce at ss
+     - noise and cmfb on the seeded .op at three corners, vce at ss
        (design failures, sections 23 and 26)
    * - 27
      - Self-heating on every npn13G2, the kit's default, puts a thermal
@@ -285,9 +285,9 @@ covers it, and says plainly where the fault is still open.
      - The dummies are diodes on a net fed from pdb (10 uA in all at tt),
        and every node of a settled wake, thermal nodes included, seeds
        the .op, which then converges in plain Newton at all corners.
-     - ac, noise and cmfb through nagvara.settle; codes still on its
-       transient (signoff/pending, cmfb-dc-state; design failures,
-       sections 25 and 26)
+     - noise and cmfb through nagvara.settle; ac and codes still on
+       their transients (signoff/pending, cmfb-dc-state; design
+       failures, sections 25 and 26)
    * - 29
      - Awake at ff_3v45_85c. A self-heated npn13G2 at 70 C or above does
        not converge in plain Newton, even forward-biased, unless its
@@ -296,4 +296,4 @@ covers it, and says plainly where the fault is still open.
      - Blocks binding rows
      - The seed is written by the run itself (wrnodev after the wake), so
        it holds every thermal node whatever its name.
-     - ac, noise and cmfb at ff_3v45_85c (design failures, section 26)
+     - noise and cmfb at ff_3v45_85c (design failures, section 26)
