@@ -665,31 +665,7 @@ taken out. A tie that holds these nodes must also take the cascode base
 off vcc in power-down, for example a PMOS from vcc on pd and a PMOS to the
 input on pdb at that base, and the nodes stay in signoff/pending.
 
-25 Pair array: row dummies at 0 V
----------------------------------
-
-The 32 edge dummies of the drawn pair array had collector, base and emitter
-on the substrate ring. An npn13G2 held at exactly 0 V does not converge in
-ngspice's plain Newton with the kit's VBIC card, so these devices alone
-stopped the seeded operating point of the whole IP on the extracted array
-(section 23). Each dummy is now a diode, with base and collector on the net
-dmy and the emitter on the ring. The dummies keep their places at the row
-ends, so the rows match as before, and dmy leaves the cell on a Metal5 bus
-to its own pin.
-
-An rhigh resistor in vga_core (w = 0.5 um, l = 82 um, about 266 kOhm)
-feeds dmy from pdb. The dummies carry 10.0 uA in all at tt (0.31 uA each),
-6.6 uA at ss_3v15_m20c and 16.6 uA at ff_3v45_85c (.op of the 32 diodes
-and the resistor alone), and nothing in power-down, where pdb is low. The
-array bench feeds dmy in the same way from vcc.
-
-A dummy's VBE is 0.635 V at tt_3v30_27c, from the .op of the array bench
-on the extracted array, rerun from the deck of the pairs sign-off run of
-this change with v(dmy) printed. That run passed DRC with no errors and
-LVS with the dummies matched as one merged npn13G2 of 32 emitters, and
-ended SIGNOFF PASS (array bandwidth 2330 MHz worst, at ss_3v15_m20c).
-
-26 Whole IP: awake operating point, fifth attempt
+25 Whole IP: awake operating point, fifth attempt
 -------------------------------------------------
 
 Lone-device runs on the kit's card (plain Newton, one npn13G2 held by
@@ -699,52 +675,53 @@ against 0.3 V at 27 C. A clamp that rests that far forward passes several
 microamperes at the 0.5 V signal peak when hot, so no npn clamp can both
 converge and stay quiet. With self-heating on, a lone npn13G2 at 70 C or
 above failed even when forward-biased by a source, unless its thermal node
-was given a .nodeset. The extracted array's 512 thermal nodes have
-renumbered names, so their seed must come from the run itself.
+was given a .nodeset, and the extracted array renumbers its 512 thermal
+nodes.
 
-The clamp is now the emitter-base junction of the kit's substrate pnp
-(pnpMPA, a Gummel-Poon card that converges at 0 V), eight 2 um by 2 um
-devices a side. From DC sweeps of the devices alone, a side passes 10 uA
-at 0.63 V (ff_3v45_85c) to 0.80 V (ss_3v15_m20c) and 1 mA at 0.78 V to
-0.92 V, against 0.65 V to 0.79 V and 0.82 V to 0.94 V for the old npn
-diodes, and 0.18 uA at 0.5 V when hot. In signoff sim runs on the
-schematic with the extracted array, HD3 at code 0 was -50.68 dBc at ff
-(npn clamp -50.65) and -49.35 dBc at ss (unchanged), and the bandwidth
-107.2, 94.1 and 122.8 MHz at tt, ss and ff (was 115.8, 101.2 and
-133.2 MHz).
+Four changes were made together and are kept on the branch
+operating-point, not in the product:
 
-The pnp's collector is the substrate, so about half the clamp current
-leaves the high load node to ground and pulls the load common mode down on
-a clamped edge. On the 1.2 Vpp overload at ss, -20 C and 3.15 V the output
-followers then reached 1.624 V (1.621 V at 3.45 V), over the 1.6 V row.
-Twelve and sixteen pnp a side gave 1.618 V and 1.613 V. A 20 pF collector
-bypass gave 1.554 V. Raising each follower's sink from 12 to 16 units
-(0.3 mA to 0.4 mA) gave 1.444 V with HD3 at ss unchanged at -49.35 dBc,
-and was kept. With the collector resistor cut to 1.35 kOhm as well, vce
-rose to 1.587 V. Power at tt is 19.40 mW.
+* The array's 32 dummies became diodes on a new pin dmy, fed from pdb
+  through an rhigh of about 266 kOhm (10 uA in all at tt, 0.31 uA and a
+  VBE of 0.635 V each, nothing in power-down). Its run of
+  signoff/pairs.toml ended SIGNOFF PASS, with the dummies matched in LVS.
+* The clamp became the emitter-base junction of eight substrate pnp
+  (pnpMPA, 2 um by 2 um) a side, whose Gummel-Poon card converges at 0 V.
+  A side passes 10 uA at 0.63 V (85 C) to 0.80 V (-20 C) and 1 mA at
+  0.78 V to 0.92 V, from DC sweeps of the devices alone.
+* The pnp's collector is the substrate, so about half the clamp current
+  leaves the high load node to ground and pulls the load common mode down
+  on a clamped edge. On the 1.2 Vpp overload at ss, -20 C, 3.15 V the
+  output followers reached 1.624 V. Raising their sinks from 0.3 to
+  0.4 mA gave 1.444 V in that run, and a 20 pF collector bypass instead
+  gave 1.554 V (signoff sim runs on the extracted array).
+* nagvara.settle ran the noise and cmfb benches in two ngspice runs: a
+  2 us wake from the all-zero state whose every node voltage, thermal
+  nodes included, was written with wrnodev, then .nodeset of all of them,
+  .op, and a stop if the .op was more than 1 mV from the wake on the check
+  nodes or fell back to a transient.
 
-The operating point is now taken by nagvara.settle in two ngspice runs.
-The first wakes the IP from the all-zero state in a 2 us transient and
-writes every node voltage with wrnodev, device-internal and thermal nodes
-included (about 1440 nodes). The second loads them as .nodeset, runs .op,
-and stops the bench if the .op is more than 1 mV from the wake on outp,
-outn, the loop node, vbt, vbn, vbp, vcb and vcm, or if ngspice fell back
-to a transient operating point. With the pnp clamp and the dummies of
-section 25, the .op converged in plain Newton at tt, ss and ff, within
-0.005 mV of the wake. In signoff sim runs on the extracted array noise was
-4.39, 4.19 and 4.58 nV/rtHz and the CMFB phase margin 70.0, 73.6 and
-68.1 deg at tt, ss and ff, and an ac bench on the seeded .op gave
-24.16 dB, a range of 13.33 dB and 108.0 MHz at tt.
+With these, the seeded .op converged in plain Newton at tt, ss and ff on
+the extracted array, within 0.005 mV of the wake. The clean-clone CI run
+of d4ace03 (.ci/run, exit 2) gave noise of 4.39, 4.19 and 4.58 nV/rtHz and
+a CMFB phase margin of 70.0, 73.6 and 68.1 deg at tt, ss and ff, vce of
+1.559 V at worst over the twelve runs, and 19.40 mW at tt. It ended
+SIGNOFF FAIL for two reasons. HD3 at ff_3v45_85c fell to -45.35, -48.92
+and -49.69 dBc at codes 0, 32 and 63 (-50.65, -57.71 and -60.27 dBc before),
+because 0.4 mA through the followers' 1.8 kOhm collector resistors (0.72 V)
+takes them close to saturation when hot, and an earlier check of that
+change had been run at ss only. The model bench's output-path run failed
+its .op in 6 of its 20 samples at tt, so model_hd3_mismatch had no value.
+The product therefore stays as it was. The 20 pF bypass in place of the
+larger sinks is the next step, with hd3 at ff and the model bench's
+samples checked before CI.
 
-The ac and codes benches stay on their transients, because an .op at a
-code far from 0 does not converge in plain Newton from the code-0 seed. In
-the clean-clone CI run of commit 035765e the ac bench's code-63 .op at
-ss_3v15_m20c failed gmin and source stepping and fell back to a transient,
-after the followers' sinks were raised (it had converged before). In a
-scratch run at tt with the code pins altered in turn, codes 1 and 2
-converged in 4 to 10 s, and codes 31 to 63 each needed source stepping,
-about 110 s a code. A DC sweep of the code (bits made from one swept
-source) did not finish in 15 minutes, since the sweep's first point fails
-Newton from the seed. Bits made with floor() in a behavioural source
-stopped the seeded .op outright, while bits made by comparisons did not.
-A seed per group of codes, each from its own wake, is the next step.
+An .op at a code far from 0 does not converge in plain Newton from the
+code-0 seed. In the clean-clone CI run of 035765e the ac bench's code-63
+.op at ss_3v15_m20c fell back to a transient, and in a scratch run at tt
+codes 1 and 2 converged in 4 to 10 s while codes 31 to 63 each needed
+source stepping (about 110 s a code). A DC sweep of the code did not
+finish in 15 minutes, since its first point fails Newton from the seed,
+and bits made with floor() in a behavioural source stopped the seeded .op
+outright. The gain, range, bandwidth and codes rows therefore need a seed
+for each group of codes, each from its own wake.

@@ -258,12 +258,10 @@ covers it, and says plainly where the fault is still open.
        0 V at balance, and ngspice-45 cannot converge an npn13G2 there in
        plain Newton, even from a seed at the solution.
      - Blocks binding rows
-     - The clamp is the emitter-base junction of eight substrate pnp a
-       side, whose card converges at 0 V. Its substrate current pulls the
-       load common mode down on a clamped edge, so the output followers'
-       sinks were raised to 0.4 mA (vce 1.444 V at ss, -20 C, 3.15 V).
-     - noise and cmfb on the seeded .op at three corners, vce at ss
-       (design failures, sections 23 and 26)
+     - None yet. HV nmos diodes with their bulk on gnd converge and leave
+       HD3 alone, but their knee when cold lifts vce on overload to
+       1.709 V at ss, and an npn held forward does not converge at ff.
+     - signoff/pending (cmfb-dc-state), design failures section 23
    * - 27
      - Self-heating on every npn13G2, the kit's default, puts a thermal
        node on the bias core at 1.2 uA an instance and on the input
@@ -282,18 +280,18 @@ covers it, and says plainly where the fault is still open.
        from the default start comes from a gmin homotopy that stalls near
        1e-8 S in the bias core loop, not from the ladder's vmax warnings.
      - Blocks binding rows
-     - The dummies are diodes on a net fed from pdb (10 uA in all at tt),
-       and every node of a settled wake, thermal nodes included, seeds
-       the .op, which then converges in plain Newton at all corners.
-     - noise and cmfb through nagvara.settle; ac and codes still on
-       their transients (signoff/pending, cmfb-dc-state; design
-       failures, sections 25 and 26)
+     - None yet. The benches keep their transients. Dummies that conduct
+       a little, in diode stacks from pdb to gnd, are the next step.
+     - signoff/pending (cmfb-dc-state, noise, cmfb_stability)
    * - 29
      - Awake at ff_3v45_85c. A self-heated npn13G2 at 70 C or above does
        not converge in plain Newton, even forward-biased, unless its
        thermal node is seeded, and the extracted array renumbers those
-       nodes.
+       nodes. A substrate pnp clamp converges at 0 V, but half its current
+       goes to the substrate and pulls the load common mode down on a
+       clamped edge.
      - Blocks binding rows
-     - The seed is written by the run itself (wrnodev after the wake), so
-       it holds every thermal node whatever its name.
-     - noise and cmfb at ff_3v45_85c (design failures, section 26)
+     - None yet. A seed written by the run itself holds every thermal
+       node. Larger follower sinks cured vce but cost HD3 at ff, so a
+       collector bypass is next.
+     - design failures, section 25

@@ -28,9 +28,6 @@ GAIN_STEP_V    = 2e-3
 EDGE_S         = 1e-9
 BIAS_SETTLE_S  = 2e-6
 
-# the array's row dummies, fed from pdb as in vga_core
-DUMMY_FEED = "xrdmy pdb dmy 0 rhigh w=0.5e-6 l=82e-6 b=0"
-
 
 def _code_pins():
     return "\n".join([f"rc{bit} s{bit} code{bit} 1k" for bit in range(6)])
@@ -102,8 +99,7 @@ def _front_circuit(supply, collector):
     return f"""xinbuf  inp inn p0 n0 vcc 0 pdb vga_inbuf
 xladder {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} 0 vga_ladder
 xdac    code0 code1 code2 code3 code4 code5 p0 n0 p15 n15 vbn vcc 0 vga_dac
-xpairs  {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} ca cb vbt pdb vcc 0 dmy vga_pairs
-{DUMMY_FEED}
+xpairs  {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} ca cb vbt pdb vcc 0 vga_pairs
 {supply}
 vca  ca  0 {collector}
 vcb  cb  0 {collector}"""
@@ -178,8 +174,7 @@ def pairs_balanced(voltages, base_v, collector_v):
     """Every base at base_v: the array's current at rest."""
     taps = " ".join(f"base" for _ in range(2 * TAPS))
     return f"""{_bias_sources(voltages)}
-xpairs {taps} ca cb vbt pdb vcc 0 dmy vga_pairs
-{DUMMY_FEED}
+xpairs {taps} ca cb vbt pdb vcc 0 vga_pairs
 vvcc vcc 0 dc {{vdd}}
 vbase base 0 dc {base_v}
 vca  ca  0 dc {collector_v}
@@ -202,8 +197,7 @@ def pairs(voltages, base_v, collector_v):
     """
     lines = [_bias_sources(voltages),
              f"xpairs {' '.join(f'p{k}' for k in range(TAPS))} {' '.join(f'n{k}' for k in range(TAPS))}"
-             f" ca cb vbt pdb vcc 0 dmy vga_pairs",
-             DUMMY_FEED,
+             f" ca cb vbt pdb vcc 0 vga_pairs",
              f"vvcc vcc 0 dc {{vdd}}",
              f"vbase base 0 dc {base_v}",
              f"vca  ca  0 dc {collector_v}",
