@@ -712,9 +712,16 @@ because 0.4 mA through the followers' 1.8 kOhm collector resistors (0.72 V)
 takes them close to saturation when hot, and an earlier check of that
 change had been run at ss only. The model bench's output-path run failed
 its .op in 6 of its 20 samples at tt, so model_hd3_mismatch had no value.
-The product therefore stays as it was. The 20 pF bypass in place of the
-larger sinks is the next step, with hd3 at ff and the model bench's
-samples checked before CI.
+The product therefore stays as it was.
+
+On the branch operating-point-bypass the sinks are back at 0.3 mA and the
+collectors have 20 pF. In signoff sim runs on the extracted array HD3 at
+ff returned to -50.68, -57.71 and -60.28 dBc at codes 0, 32 and 63, and
+vce was 1.554 V at ss, -20 C, 3.15 V. The model bench still failed its
+output-path .op in 6 of 20 samples at tt ("trouble with xload.xqcp[3]"),
+so that failure comes with the pnp clamp in the block run of load and
+followers, which needs a seeded .op of its own, or the clamp another
+device, before the attempt can go to CI.
 
 An .op at a code far from 0 does not converge in plain Newton from the
 code-0 seed. In the clean-clone CI run of 035765e the ac bench's code-63
