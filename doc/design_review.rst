@@ -292,6 +292,7 @@ covers it, and says plainly where the fault is still open.
        clamped edge.
      - Blocks binding rows
      - None yet. A seed written by the run itself holds every thermal
-       node. Larger follower sinks cured vce but cost HD3 at ff, so a
-       collector bypass is next.
+       node. Larger follower sinks cured vce but cost HD3 at ff. A 20 pF
+       collector bypass keeps both, but the model bench's block run of
+       load and followers then fails its .op in 6 of 20 samples.
      - design failures, section 25
