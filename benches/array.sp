@@ -58,7 +58,9 @@ xn15 n15 topn tapdrive index=15
 
 xarr p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
-+ ca cb vbt vcc vcc 0 vga_pairs
++ ca cb vbt vcc vcc 0 dmy vga_pairs
+* row dummies, fed as in the whole IP
+xrdmy vcc dmy 0 rhigh w=0.5e-6 l=82e-6 b=0
 
 vca ca 0 dc {vcasc}
 vcb cb 0 dc {vcasc}

@@ -2,24 +2,35 @@ Nagvara cmfb bench
 * ============================================================================
 * cmfb.sp  Phase margin of the output common-mode loop
 * ============================================================================
-* Voltage and current are injected at the cut, so each side keeps its load.
+* The loop is cut in AC only. Voltage and current are injected at the cut,
+* so each side keeps its load, and the loop stays closed in DC.
 
 .include $ROOT/spice/vga.spice
 .param code=0
 
 * ----------------------------------------------------------------------------
+* Loop cut
+* ----------------------------------------------------------------------------
+* The cut sits inside a copy of the top cell, so the seeded node names
+* are those of every other bench.
+
+.subckt vga_cut inp inn outp outn code0 code1 code2 code3 code4 code5 pd
++ vcc gnd
+xcore inp inn outp outn code0 code1 code2 code3 code4 code5 pd vcmfb cut
++ vcc gnd vga_core
+vinj cut vcmfb dc 0 ac 1
+iinj 0 vcmfb dc 0 ac 0
+.ends vga_cut
+
+* ----------------------------------------------------------------------------
 * Pins
 * ----------------------------------------------------------------------------
 
+.include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/code.sp
-.include $ROOT/benches/include/cmbreak.sp
 
-* the wake run starts from the powered-down .op
-.param pdstart={vdd}
-
-vvcc vcc 0 {vdd}
-vsp  sp  0 dc 2.5
-vsn  sn  0 dc 2.5
+vsp  sp  lift dc 2.5
+vsn  sn  lift dc 2.5
 rsp  sp  inp   50
 rsn  sn  inn   50
 rc0  s0  code0 1k
@@ -28,53 +39,27 @@ rc2  s2  code2 1k
 rc3  s3  code3 1k
 rc4  s4  code4 1k
 rc5  s5  code5 1k
-vpd  spd 0     pwl(0 {pdstart} 50n {pdstart} 51n 0)
+vpd  spd 0     pwl(0 0 {tsupply} {vdd} 50n {vdd} 51n 0)
 rpd  spd pd    1k
 
-xdut inp inn outp outn code0 code1 code2 code3 code4 code5 pd cmout cmin
-+ vcc 0 vga_core
+xdut inp inn outp outn code0 code1 code2 code3 code4 code5 pd vcc 0 vga_cut
 cldp outp 0 2p
 cldn outn 0 2p
-
-* loop cut
-cbrk cmout cut   {close_farad}
-vinj cmin  cut   dc 0 ac 1
-iinj 0     cmout dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 
 .control
-set num_threads=1
 
-* wake with the loop closed
-save v(cmin) v(cmout)
-tran 2n 2u
-let settled = v(cmin)[length(v(cmin)) - 1]
-alterparam cmguess = $&settled
-alterparam hold_ohm = 1m
-alterparam hold_henry = 1e9
-alterparam close_ohm = 1e12
-alterparam close_farad = 1
-alterparam pdstart = 0
-reset
-
-* residual of the DC break
-op
-let cm_error_mv = (v(cmout) - v(cmin)) * 1e3
-echo "cm_error_mv = $&cm_error_mv"
-destroy all
-
-save v(cmin) v(cmout) i(vinj)
-
+save xdut.vcmfb xdut.cut i(v.xdut.vinj)
 ac dec 40 1k 3G
-let voltage_ratio = -v(cmout) / v(cmin)
+let voltage_ratio = -v(xdut.vcmfb) / v(xdut.cut)
 
-alter vinj acmag=0
-alter iinj acmag=1
+alter @v.xdut.vinj[acmag] = 0
+alter @i.xdut.iinj[acmag] = 1
 ac dec 40 1k 3G
-let forward = -i(vinj)
+let forward = -i(v.xdut.vinj)
 let current_ratio = -(forward - 1) / forward
 
 let voltage_ratio = ac1.voltage_ratio

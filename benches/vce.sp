@@ -39,7 +39,7 @@ vpd spd 0 pwl(0 0 {tsupply} {vdd} 200n {vdd} 201n 0 1.8u 0 1.801u {vdd})
 set num_threads=1
 save v(sp) v(sn)
 * saves written by python3 -m nagvara.netlist
-save v(outn) v(outp) v(vcc) v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.ln) v(xdut.xcore.lp) v(xdut.xcore.n0) v(xdut.xcore.p0) v(xdut.xcore.vcm) v(xdut.xcore.xbias.degen) v(xdut.xcore.xbias.left) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.quadbase) v(xdut.xcore.xbias.right) v(xdut.xcore.xbias.shielded) v(xdut.xcore.xbias.shift) v(xdut.xcore.xinbuf.collector_n) v(xdut.xcore.xinbuf.collector_p) v(xdut.xcore.xoutbuf.cn) v(xdut.xcore.xoutbuf.cp) v(xdut.xcore.xpairs.e0) v(xdut.xcore.xpairs.e1) v(xdut.xcore.xpairs.e10) v(xdut.xcore.xpairs.e11) v(xdut.xcore.xpairs.e12) v(xdut.xcore.xpairs.e13) v(xdut.xcore.xpairs.e14) v(xdut.xcore.xpairs.e15) v(xdut.xcore.xpairs.e2) v(xdut.xcore.xpairs.e3) v(xdut.xcore.xpairs.e4) v(xdut.xcore.xpairs.e5) v(xdut.xcore.xpairs.e6) v(xdut.xcore.xpairs.e7) v(xdut.xcore.xpairs.e8) v(xdut.xcore.xpairs.e9)
+save v(outn) v(outp) v(vcc) v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.dmy) v(xdut.xcore.ln) v(xdut.xcore.lp) v(xdut.xcore.n0) v(xdut.xcore.p0) v(xdut.xcore.vcm) v(xdut.xcore.xbias.degen) v(xdut.xcore.xbias.left) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.quadbase) v(xdut.xcore.xbias.right) v(xdut.xcore.xbias.shielded) v(xdut.xcore.xbias.shift) v(xdut.xcore.xinbuf.collector_n) v(xdut.xcore.xinbuf.collector_p) v(xdut.xcore.xoutbuf.cn) v(xdut.xcore.xoutbuf.cp) v(xdut.xcore.xpairs.e0) v(xdut.xcore.xpairs.e1) v(xdut.xcore.xpairs.e10) v(xdut.xcore.xpairs.e11) v(xdut.xcore.xpairs.e12) v(xdut.xcore.xpairs.e13) v(xdut.xcore.xpairs.e14) v(xdut.xcore.xpairs.e15) v(xdut.xcore.xpairs.e2) v(xdut.xcore.xpairs.e3) v(xdut.xcore.xpairs.e4) v(xdut.xcore.xpairs.e5) v(xdut.xcore.xpairs.e6) v(xdut.xcore.xpairs.e7) v(xdut.xcore.xpairs.e8) v(xdut.xcore.xpairs.e9)
 * end of saves
 let vce_max_v = 0
 let run = 0
@@ -64,7 +64,7 @@ while run < 4
   tran 1n 2.2u 150n 2n
 
 * probes written by python3 -m nagvara.netlist
-  let worst = vector(48)
+  let worst = vector(47)
   let worst[0] = vecmax(v(vcc) - v(xdut.xcore.vcm))
   let worst[1] = vecmax(v(vcc) - v(xdut.xcore.xinbuf.collector_n))
   let worst[2] = vecmax(v(vcc) - v(xdut.xcore.xinbuf.collector_p))
@@ -100,19 +100,18 @@ while run < 4
   let worst[32] = vecmax(v(xdut.xcore.cb) - v(xdut.xcore.xpairs.e7))
   let worst[33] = vecmax(v(xdut.xcore.cb) - v(xdut.xcore.xpairs.e8))
   let worst[34] = vecmax(v(xdut.xcore.cb) - v(xdut.xcore.xpairs.e9))
-  let worst[35] = vecmax(v(xdut.xcore.ln) - v(xdut.xcore.ca))
-  let worst[36] = vecmax(v(xdut.xcore.ln) - v(xdut.xcore.lp))
+  let worst[35] = vecmax(v(xdut.xcore.dmy))
+  let worst[36] = vecmax(v(xdut.xcore.ln) - v(xdut.xcore.ca))
   let worst[37] = vecmax(v(xdut.xcore.lp) - v(xdut.xcore.cb))
-  let worst[38] = vecmax(v(xdut.xcore.lp) - v(xdut.xcore.ln))
-  let worst[39] = vecmax(v(xdut.xcore.xbias.left))
-  let worst[40] = vecmax(v(xdut.xcore.xbias.pgate) - v(xdut.xcore.xbias.shift))
-  let worst[41] = vecmax(v(xdut.xcore.xbias.quadbase) - v(xdut.xcore.xbias.left))
-  let worst[42] = vecmax(v(xdut.xcore.xbias.right) - v(xdut.xcore.xbias.degen))
-  let worst[43] = vecmax(v(xdut.xcore.xbias.shielded) - v(xdut.xcore.xbias.right))
-  let worst[44] = vecmax(v(xdut.xcore.xinbuf.collector_n) - v(xdut.xcore.n0))
-  let worst[45] = vecmax(v(xdut.xcore.xinbuf.collector_p) - v(xdut.xcore.p0))
-  let worst[46] = vecmax(v(xdut.xcore.xoutbuf.cn) - v(outn))
-  let worst[47] = vecmax(v(xdut.xcore.xoutbuf.cp) - v(outp))
+  let worst[38] = vecmax(v(xdut.xcore.xbias.left))
+  let worst[39] = vecmax(v(xdut.xcore.xbias.pgate) - v(xdut.xcore.xbias.shift))
+  let worst[40] = vecmax(v(xdut.xcore.xbias.quadbase) - v(xdut.xcore.xbias.left))
+  let worst[41] = vecmax(v(xdut.xcore.xbias.right) - v(xdut.xcore.xbias.degen))
+  let worst[42] = vecmax(v(xdut.xcore.xbias.shielded) - v(xdut.xcore.xbias.right))
+  let worst[43] = vecmax(v(xdut.xcore.xinbuf.collector_n) - v(xdut.xcore.n0))
+  let worst[44] = vecmax(v(xdut.xcore.xinbuf.collector_p) - v(xdut.xcore.p0))
+  let worst[45] = vecmax(v(xdut.xcore.xoutbuf.cn) - v(outn))
+  let worst[46] = vecmax(v(xdut.xcore.xoutbuf.cp) - v(outp))
 * end of probes
   let case_max = vecmax(worst)
   echo "case code $&code_now common $&common_now vce $&case_max"

@@ -230,7 +230,9 @@ The pair array is the one drawn block, and every whole-IP figure of
 section 4 uses its extraction. Each pair lies in its own row of unit
 npn13G2 devices in ABBA order between two dummies, so both devices of a
 pair share one centroid, and pairs i and 15 - i sit at equal distances
-from the centre of the array. A binary collector tree on each
+from the centre of the array. The dummies are diodes on the pin dmy, which
+vga_core feeds from pdb through an rhigh resistor, so they conduct about
+0.3 uA each while the IP is awake. A binary collector tree on each
 side gives every pair the same wire to ca (left) and cb (right). The tails
 sit in a row of slots under the pairs, and a column beside the pins holds
 the power-down switch of each emitter.

@@ -732,3 +732,83 @@ finish in 15 minutes, since its first point fails Newton from the seed,
 and bits made with floor() in a behavioural source stopped the seeded .op
 outright. The gain, range, bandwidth and codes rows therefore need a seed
 for each group of codes, each from its own wake.
+
+26 Whole IP: awake operating point, the fifth attempt in the product
+--------------------------------------------------------------------
+
+The branch operating-point-bypass (section 25) failed the model bench's
+output-path run, a DC sweep of the load and followers fed from current
+sources, in 6 of 20 samples at tt. The sweep itself converged, but the
+fresh .op of its .noise at zero drive did not ("trouble with
+xload.xqcp[3]", a temperature NaN in a self-heated cascode), through gmin
+stepping, source stepping and the transient fallback. A .nodeset of 0 on the thermal nodes
+of the ten self-heated npn13G2 of the load and followers let it converge in
+all six failed samples and in two that had passed, whose load noise
+agreed with the earlier runs to nine digits. With that seed,
+`signoff sim signoff/vga.toml model --corner tt_3v30_27c --samples 20`
+gave model_hd3_mismatch -49.53 dBc at worst, all 20 samples with a value.
+
+The ac bench then takes gain, range and bandwidth from .ac, with a wake
+and a seeded .op at each of codes 0 and 63 (nagvara.gain). The code-63
+.op from its own wake converged in plain Newton at tt and ss and by true
+gmin stepping at ff, within 0.005 mV of the wake, and a corner takes about
+a minute (four at ff).
+
+The codes bench was tried the same way, with four wakes (codes 8, 24, 40
+and 56) each seeding the sixteen codes about it and the code pins altered
+between codes. The first run at ss needed gmin stepping at code 6 and
+source stepping at code 7 from the seed of code 8, because the seed held
+the code pins and the DAC's switch drives, which follow the code, 3.15 V
+from their new values. With those nodes left out of the seed every code
+converged in plain Newton at tt, at ss and in the first three mismatch
+samples (rise_max -0.115 and -0.113 dB at tt and ss, 5 to 6 minutes a run),
+and the model bench's whole-IP gain, taken the same way at 100 kHz, met
+the model within 0.026 dB at tt and 0.039 dB at ss. At ff_3v45_85c the
+seed code itself and about half of the codes needed true gmin stepping, a
+minute or more each. The code-63 .op at ff fails plain Newton even with
+the converged solution itself as .nodeset, and with itl1 raised to 2000
+(a 10-minute run), and its dynamic gmin stepping stalls at 2.18e-8 S
+from that seed as from the default start (attempt 3 of section 23), so the
+limit lies in the circuit's equations at 85 C and not in the seed. The codes bench and the model bench's whole-IP gain therefore stay
+on their transients.
+
+The signoff sim runs on the extracted array of this state, one bench at
+one corner each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Bench
+     - Figures
+     - Corners
+   * - ac
+     - gain_top 24.15, 24.12, 24.19 dB; gain_range 13.33, 13.29,
+       13.37 dB; bandwidth 107.3, 94.1, 122.8 MHz
+     - tt, ss, ff
+   * - codes (.ac on seeded .op, not kept)
+     - rise_max -0.115, -0.113 dB
+     - tt, ss
+   * - noise
+     - 4.39, 4.19, 4.58 nV/rtHz
+     - tt, ss, ff
+   * - cmfb
+     - 70.0, 73.9, 68.0 deg
+     - tt, ss, ff
+   * - hd3
+     - -49.39, -62.91, -60.29 dBc (ss); -50.68, -57.71, -60.28 dBc (ff),
+       codes 0, 32, 63
+     - ss, ff
+   * - vce
+     - 1.559 V at worst (tt, -20 C, 3.45 V); every one of the twelve
+       runs under 1.6 V
+     - all twelve
+   * - power, wake
+     - 18.72 mW (tt, code 0); 0.445 us (ss)
+     - tt; ss
+   * - model
+     - model_hd3_mismatch -49.53 dBc, 20 of 20 samples
+     - tt
+
+The clean-clone CI run of the product with these changes is the one that
+the README's table names.

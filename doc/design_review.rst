@@ -180,10 +180,10 @@ covers it, and says plainly where the fault is still open.
        tried and did not give the whole IP a plain operating point in the
        runs made; scratch runs then traced the failure to npn
        self-heating in the bias core together with the loop (design
-       failures, sections 14 and 18). The benches keep their transients
-       and the DC break of the loop; the noise bench's wake run now
-       starts from the ramped supply.
-     - Listed in signoff/pending as cmfb-dc-state
+       failures, sections 14 and 18). The ac, noise and cmfb benches now
+       take an .op seeded from a settled wake, with the loop closed in DC
+       (design failures, section 26). The codes bench keeps its transient.
+     - ac, noise and cmfb_stability; signoff/pending (codes-on-op)
    * - 14
      - vce at ss, -20 C, 3.15 V, 1.2 Vpp input: the output followers reach
        1.78 V to 1.80 V.
@@ -258,10 +258,11 @@ covers it, and says plainly where the fault is still open.
        0 V at balance, and ngspice-45 cannot converge an npn13G2 there in
        plain Newton, even from a seed at the solution.
      - Blocks binding rows
-     - None yet. HV nmos diodes with their bulk on gnd converge and leave
-       HD3 alone, but their knee when cold lifts vce on overload to
-       1.709 V at ss, and an npn held forward does not converge at ff.
-     - signoff/pending (cmfb-dc-state), design failures section 23
+     - The clamp is the emitter-base junction of eight substrate pnp a
+       side (pnpMPA), whose card converges at 0 V, with a 20 pF bypass on
+       each output follower's collector for the substrate current.
+     - vce (twelve runs) and the hd3 rows; design failures, sections 23,
+       25 and 26
    * - 27
      - Self-heating on every npn13G2, the kit's default, puts a thermal
        node on the bias core at 1.2 uA an instance and on the input
@@ -280,9 +281,11 @@ covers it, and says plainly where the fault is still open.
        from the default start comes from a gmin homotopy that stalls near
        1e-8 S in the bias core loop, not from the ladder's vmax warnings.
      - Blocks binding rows
-     - None yet. The benches keep their transients. Dummies that conduct
-       a little, in diode stacks from pdb to gnd, are the next step.
-     - signoff/pending (cmfb-dc-state, noise, cmfb_stability)
+     - The dummies are diodes on the pin dmy, fed from pdb through an
+       rhigh resistor (0.31 uA each at tt, none in power-down), and the ac,
+       noise and cmfb benches take their .op seeded from a settled wake.
+     - signoff/pairs.toml (LVS with the dummies), ac, noise and
+       cmfb_stability; design failures, section 26
    * - 29
      - Awake at ff_3v45_85c. A self-heated npn13G2 at 70 C or above does
        not converge in plain Newton, even forward-biased, unless its
@@ -291,8 +294,11 @@ covers it, and says plainly where the fault is still open.
        goes to the substrate and pulls the load common mode down on a
        clamped edge.
      - Blocks binding rows
-     - None yet. A seed written by the run itself holds every thermal
-       node. Larger follower sinks cured vce but cost HD3 at ff. A 20 pF
-       collector bypass keeps both, but the model bench's block run of
-       load and followers then fails its .op in 6 of 20 samples.
-     - design failures, section 25
+     - A seed written by the run itself holds every thermal node, and the
+       model bench's run of load and followers starts their thermal nodes
+       at 0. A 20 pF collector bypass on the followers keeps vce and HD3 at
+       ff, which larger sinks did not. The code steps stay on a transient,
+       since at 85 C the kit's card needs gmin stepping for about half of
+       the codes.
+     - model_hd3_mismatch (20 samples), hd3 at ff; design failures,
+       sections 25 and 26; signoff/pending (codes-on-op)

@@ -23,7 +23,7 @@ view.zoom_fit()
 
 # Only the layers that show the floor plan: the kit's cells, wells and
 # implants would hide the wiring at this scale.
-shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (26, 0)}
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (26, 0)}
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
 

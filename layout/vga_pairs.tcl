@@ -81,10 +81,24 @@ for {set row 0} {$row < $pairs} {incr row} {
         set x [expr {$k * $pitch_x}]
         getcell npn13G2 child 0 0 parent [um $x] [um $y]
 
-        # dummy: collector, base and emitter shorted to the substrate ring
+        # Dummies are diodes on dmy, base tied to collector and emitter to the
+        # ring, because an npn13G2 held at 0 V stops ngspice's plain Newton.
+        # The left one is tapped above ca, the right one below cb.
         if {$k == 0 || $k == $units - 1} {
-            rect metal1 [expr {$x - 350}] [expr {$y - 1250}] [expr {$x + 350}] [expr {$y + 1250}]
-            rect metal1 [expr {$x - 250}] [expr {$y + 1250}] [expr {$x + 250}] [expr {$y + 3300}]
+            rect metal1 [expr {$x + 575}] [expr {$y - 1260}] [expr {$x + 925}] [expr {$y + 1250}]
+            if {$k == 0} {
+                set tap [expr {$y + 2350}]
+                rect metal1 [expr {$x + 250}] [expr {$y + 1020}] [expr {$x + 750}] [expr {$y + 2500}]
+            } else {
+                set tap [expr {$y + 1135}]
+            }
+            rect metal2 [expr {$x + 100}] [expr {$tap - 100}] [expr {$x + 900}] [expr {$tap + 100}]
+            rect metal3 [expr {$x + 200}] [expr {$tap - 300}] [expr {$x + 800}] [expr {$tap + 300}]
+            rect metal4 [expr {$x + 200}] [expr {$tap - 300}] [expr {$x + 800}] [expr {$tap + 300}]
+            via {via1 via2 via3 via4} [expr {$x + 500}] $tap
+
+            rect metal2 [expr {$x - 925}] [expr {$y - 785}] [expr {$x - 525}] [expr {$y + 3430}]
+            via {via1} [expr {$x - 725}] [expr {$y + 3330}]
             continue
         }
 
@@ -134,6 +148,15 @@ for {set row 0} {$row < $pairs} {incr row} {
 rect psd [expr {$ring_left + 100}] [expr {$row_0 - 4000}] [expr {$ring_right - 100}] [expr {$row_0 - 3400}]
 rect psc [expr {$ring_left + 200}] [expr {$row_0 - 3780}] [expr {$ring_right - 200}] [expr {$row_0 - 3620}]
 rect metal1 -4100 [expr {$row_0 - 3820}] [expr {$ring_right + 1000}] [expr {$row_0 - 3580}]
+
+# dummy bus on Metal5, one column over each end of the rows
+set dmy_bottom [expr {$row_top + 2050}]
+set dmy_top    [expr {$row_top + 2650}]
+foreach {x tap} [list 500 2350 [expr {($units - 1) * $pitch_x + 500}] 1135] {
+    rect metal5 [expr {$x - 300}] [expr {$row_0 + $tap - 300}] [expr {$x + 300}] $dmy_top
+}
+rect metal5 $edge_left $dmy_bottom [expr {($units - 1) * $pitch_x + 800}] $dmy_top
+pin dmy metal5 $edge_left $dmy_bottom [expr {$edge_left + 600}] $dmy_top
 
 # ----------------------------------------------------------------------------
 # Collector trees

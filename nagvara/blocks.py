@@ -28,6 +28,9 @@ GAIN_STEP_V    = 2e-3
 EDGE_S         = 1e-9
 BIAS_SETTLE_S  = 2e-6
 
+# the array's row dummies, fed from pdb as in vga_core
+DUMMY_FEED = "xrdmy pdb dmy 0 rhigh w=0.5e-6 l=82e-6 b=0"
+
 
 def _code_pins():
     return "\n".join([f"rc{bit} s{bit} code{bit} 1k" for bit in range(6)])
@@ -99,7 +102,8 @@ def _front_circuit(supply, collector):
     return f"""xinbuf  inp inn p0 n0 vcc 0 pdb vga_inbuf
 xladder {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} 0 vga_ladder
 xdac    code0 code1 code2 code3 code4 code5 p0 n0 p15 n15 vbn vcc 0 vga_dac
-xpairs  {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} ca cb vbt pdb vcc 0 vga_pairs
+xpairs  {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} ca cb vbt pdb vcc 0 dmy vga_pairs
+{DUMMY_FEED}
 {supply}
 vca  ca  0 {collector}
 vcb  cb  0 {collector}"""
@@ -174,7 +178,8 @@ def pairs_balanced(voltages, base_v, collector_v):
     """Every base at base_v: the array's current at rest."""
     taps = " ".join(f"base" for _ in range(2 * TAPS))
     return f"""{_bias_sources(voltages)}
-xpairs {taps} ca cb vbt pdb vcc 0 vga_pairs
+xpairs {taps} ca cb vbt pdb vcc 0 dmy vga_pairs
+{DUMMY_FEED}
 vvcc vcc 0 dc {{vdd}}
 vbase base 0 dc {base_v}
 vca  ca  0 dc {collector_v}
@@ -197,7 +202,8 @@ def pairs(voltages, base_v, collector_v):
     """
     lines = [_bias_sources(voltages),
              f"xpairs {' '.join(f'p{k}' for k in range(TAPS))} {' '.join(f'n{k}' for k in range(TAPS))}"
-             f" ca cb vbt pdb vcc 0 vga_pairs",
+             f" ca cb vbt pdb vcc 0 dmy vga_pairs",
+             DUMMY_FEED,
              f"vvcc vcc 0 dc {{vdd}}",
              f"vbase base 0 dc {base_v}",
              f"vca  ca  0 dc {collector_v}",
@@ -226,6 +232,13 @@ def pairs(voltages, base_v, collector_v):
 # Load and output followers
 # ----------------------------------------------------------------------------
 
+# self-heated npn13G2 of the load and the followers; their thermal nodes
+# start cold, since from the default start the fresh .op of the noise run at
+# zero drive failed in 6 of 20 tt samples with the pnp clamp in place
+HEATED = [f"xload.xqcp[{k}]" for k in range(4)] + [f"xload.xqcn[{k}]" for k in range(4)] \
+    + ["xoutbuf.xqfp", "xoutbuf.xqfn"]
+
+
 def output(voltages, vdd, common_a, trim_v, sweep_a=None):
     """Load, clamp and followers fed by the array's currents from sources.
 
@@ -235,6 +248,7 @@ def output(voltages, vdd, common_a, trim_v, sweep_a=None):
     outputs' common mode meets the CMFB reference vcm.
     """
     body = f"""{_bias_sources(voltages)}
+.nodeset {" ".join(f"v({device}.t)=0" for device in HEATED)}
 xload   cb ca lp ln vcb vbn vbp trim vcc 0 cm cm pdb 0 vga_load
 xoutbuf lp ln outp outn vbn pdb vcc 0 vga_outbuf
 cldp outp 0 2p

@@ -55,11 +55,12 @@ class Runner:
     def path(self, name):
         return os.path.join(self.folder, name)
 
-    def run(self, name, body):
-        """Simulate one block deck and return its log."""
+    def run(self, name, body, title=None):
+        """Simulate one deck and return its log."""
         deck = self.path(f"{name}.sp")
+        title = title or f"Nagvara model bench: {name}"
         with open(deck, "w") as handle:
-            handle.write(f"Nagvara model bench: {name}\n.include {self.header}\n"
+            handle.write(f"{title}\n.include {self.header}\n"
                          f".include {self.netlist}\n{body}\n.end\n")
         log = self.path(f"{name}.log")
         try:

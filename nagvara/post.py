@@ -28,9 +28,6 @@ STEADY_DB     = 0.05
 FINAL_PERIODS = 6
 CORE_SETTLE   = 0.01
 
-AC_TONES_HZ = [1e6, 10e6, 20e6, 40e6, 60e6, 80e6, 100e6, 130e6, 160e6, 200e6,
-               250e6, 320e6]
-
 
 def _path(arguments, name):
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
@@ -54,19 +51,6 @@ def _window(time, signals, start, length):
     if not np.any(inside) or time[inside][-1] < start + length * 0.99:
         raise ValueError(f"window from {start:.3e} s lies outside the record")
     return time[inside], [signal[inside] for signal in signals]
-
-
-def ac(arguments):
-    time, signals = read_wrdata(_path(arguments, arguments.file), 2)
-    gains = {}
-    for name, start in (("top", arguments.top), ("bottom", arguments.bottom)):
-        window, (output, source) = _window(time, signals, start, arguments.length)
-        gains[name] = np.abs(tone.phasors(window, output, AC_TONES_HZ)
-                             / tone.phasors(window, source, AC_TONES_HZ))
-    top = 20 * np.log10(gains["top"][0])
-    _print("gain_top_db", top)
-    _print("gain_range_db", top - 20 * np.log10(gains["bottom"][0]))
-    _print("bw_top_mhz", tone.corner_frequency(AC_TONES_HZ, gains["top"]) / 1e6)
 
 
 def hd3(arguments):
@@ -202,13 +186,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="nagvara.post")
     parser.add_argument("--dir", help="folder of the waveform files")
     figures = parser.add_subparsers(dest="figure", required=True)
-
-    command = figures.add_parser("ac")
-    command.add_argument("--file", default="ac.txt")
-    command.add_argument("--top", type=float, required=True)
-    command.add_argument("--bottom", type=float, required=True)
-    command.add_argument("--length", type=float, default=1e-6)
-    command.set_defaults(run=ac)
 
     command = figures.add_parser("hd3")
     command.add_argument("--file", default="hd3.txt")

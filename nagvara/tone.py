@@ -49,41 +49,6 @@ def hd3_dbc(time, value, frequency):
     return 20 * np.log10(max(amplitude[2], 1e-300) / amplitude[0])
 
 
-def phasors(time, value, frequencies):
-    """Complex peak amplitudes at `frequencies` over a coherent record.
-
-    Every frequency must be a whole number of cycles of the record.
-    """
-    step = _uniform(time, value)
-    length = len(value) * step
-    spectrum = np.fft.rfft(value - np.mean(value)) / len(value)
-    result = []
-    for frequency in frequencies:
-        cycles = frequency * length
-        if cycles < 1 or abs(cycles - round(cycles)) > 1e-3 or round(cycles) >= len(spectrum):
-            raise ValueError(f"{frequency:.4g} Hz is not a whole number of cycles of the record")
-        result.append(2 * spectrum[int(round(cycles))])
-    return np.array(result)
-
-
-def corner_frequency(frequencies, gains, drop_db=3.0):
-    """First frequency where the gain has fallen by `drop_db` from the first tone.
-
-    Interpolated in dB against log frequency between the two tones around it.
-    """
-    level = 20 * np.log10(np.asarray(gains) / gains[0])
-    below = np.nonzero(level <= -drop_db)[0]
-    if len(below) == 0:
-        raise ValueError(f"the gain does not fall by {drop_db} dB below {frequencies[-1]:.4g} Hz")
-    upper = below[0]
-    if upper == 0:
-        raise ValueError("the first tone is already below the reference")
-    lower = upper - 1
-    fraction = (-drop_db - level[lower]) / (level[upper] - level[lower])
-    span = np.log(frequencies[upper]) - np.log(frequencies[lower])
-    return float(np.exp(np.log(frequencies[lower]) + fraction * span))
-
-
 # ----------------------------------------------------------------------------
 # Amplitude against time
 # ----------------------------------------------------------------------------

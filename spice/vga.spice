@@ -25,10 +25,15 @@ xdac    code0 code1 code2 code3 code4 code5 p0 n0 p15 n15 vbn vcc gnd
 * transconductor, load and outputs
 xpairs  p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
-+ ca cb vbt pdb vcc gnd vga_pairs
++ ca cb vbt pdb vcc gnd dmy vga_pairs
 xload   cb ca lp ln vcb vbn vbp cmin vcc gnd inp inn pdb pd     vga_load
 xoutbuf lp ln outp outn vbn pdb vcc gnd                         vga_outbuf
 xcmfb   outp outn vcm vbn pd cmout vcc gnd                      vga_cmfb
+
+* row dummies
+* About 266 kOhm from pdb holds the 32 dummy diodes at 10 uA in all (0.31 uA
+* each, 0.635 V) at tt, and at nothing in power-down.
+xrdmy   pdb dmy gnd rhigh w=0.5e-6 l=82e-6 b=0
 
 * wire loads
 * Estimates for the blocks not yet drawn: 40 fF on the load nodes, 30 fF on

@@ -17,37 +17,6 @@ def figures(capsys, argv):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
-def single_pole(frequencies, gain, pole):
-    return gain / np.abs(1 + 1j * np.asarray(frequencies) / pole)
-
-
-@pytest.mark.parametrize("pole", [70e6, 150e6])
-def test_ac_figures_of_a_single_pole(wrdata, capsys, pole):
-    from nagvara.post import AC_TONES_HZ
-    step = 0.1e-9
-    time = np.arange(0, 2e-6, step)
-    source = sum(1e-3 * np.sin(2 * np.pi * f * time) for f in AC_TONES_HZ)
-    top = single_pole(AC_TONES_HZ, 16.0, pole)
-    bottom = single_pole(AC_TONES_HZ, 4.0, pole)
-    gain = np.where(time < 1e-6, 1.0, 0.0)
-    output = sum(1e-3 * np.sin(2 * np.pi * f * time) * (gain * top[k] + (1 - gain) * bottom[k])
-                 for k, f in enumerate(AC_TONES_HZ))
-    folder = wrdata("ac.txt", time, output, source)
-    result = figures(capsys, ["--dir", str(folder), "ac", "--top", "0", "--bottom", "1e-6"])
-    assert result["gain_top_db"] == pytest.approx(20 * np.log10(16.0 / np.abs(1 + 1j * 1e6 / pole)), abs=0.01)
-    assert result["gain_range_db"] == pytest.approx(12.04, abs=0.01)
-    corner = pole * np.sqrt(10 ** 0.3 - 1)
-    assert result["bw_top_mhz"] == pytest.approx(corner / 1e6, rel=0.03)
-
-
-def test_ac_with_no_corner_below_the_highest_tone_fails(wrdata, capsys):
-    from nagvara.post import AC_TONES_HZ
-    time = np.arange(0, 2e-6, 0.1e-9)
-    source = sum(1e-3 * np.sin(2 * np.pi * f * time) for f in AC_TONES_HZ)
-    folder = wrdata("ac.txt", time, 10 * source, source)
-    assert main(["--dir", str(folder), "ac", "--top", "0", "--bottom", "1e-6"]) == 1
-
-
 def test_hd3_figure(wrdata, capsys):
     time = np.arange(3200) * STEP
     phase = 2 * np.pi * TONE_HZ * time

@@ -63,20 +63,12 @@ N 440 80 380 80 {}
 N 580 80 480 80 {}
 N 440 -20 700 -20 {}
 N 980 -280 1100 -280 {}
-N -40 -200 -40 -280 {}
 N 0 -230 0 -280 {}
 N 0 -280 -40 -280 {}
-N 0 -170 0 -130 {}
 N 0 -130 0 -90 {}
 N 120 -280 120 -130 {}
 N 120 -130 40 -130 {}
 N 40 -130 0 -130 {}
-N 40 -60 40 -130 {}
-N 0 -30 0 0 {}
-N 0 0 -120 0 {}
-N -120 0 -120 -280 {}
-N 0 -200 40 -200 {}
-N 0 -60 -40 -60 {}
 N -1660 -430 -1660 -580 {}
 N -1660 -400 -1620 -400 {}
 N -1620 -400 -1620 -580 {}
@@ -210,8 +202,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -700 -400 0 0 {name=MTP l=1u w=1440u ng=60 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=489.6p ad=489.6p ps=2880.68u pd=2880.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -400 0 1 {name=MTN l=1u w=1440u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=489.6p ad=489.6p ps=2880.68u pd=2880.68u}
-C {sg13g2_pr/npn13G2.sym} -20 -200 0 0 {name=QDP model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 20 -60 0 1 {name=QDN model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -400 0 0 {name=MTXN l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -400 0 0 {name=MTXP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -244,16 +234,16 @@ T {4 inst: 0.4 mA each,
 0.8 mA on overload} 420 -100 0 1 0.2 0.2 {}
 C {lab_pin.sym} 580 80 0 1 {name=l4 lab=vbn}
 T {3.2u/2u: 10 uA} 420 120 0 1 0.2 0.2 {}
-C {lab_pin.sym} 40 -200 0 1 {name=l5 lab=gnd}
-C {lab_pin.sym} -40 -60 0 0 {name=l6 lab=gnd}
-T {Nx=1: least current
-at 0.5 V} 140 -250 0 0 0.2 0.2 {}
-T {Nx=1: least current
-at 0.5 V} -160 -40 0 1 0.2 0.2 {}
-T {Knee of 10 uA at 0.65 V (85 C) to 0.79 V (-20
-C).
-Keep Nx=1, since a larger diode passes more at
-0.5 V.} -200 40 0 0 0.2 0.2 {}
+T {8 x 2u x 2u: 0.18 uA
+at 0.5 V (85 C)} 140 -250 0 0 0.2 0.2 {}
+T {8 x 2u x 2u: 0.18 uA
+at 0.5 V (85 C)} -160 -40 0 1 0.2 0.2 {}
+T {Clamp on the emitter-base junctions of substrate
+pnp: 10 uA at 0.63 V (85 C) to 0.80 V (-20 C),
+1 mA at 0.78 V to 0.92 V. About half the clamp
+current leaves through the substrate collector.
+Not npn13G2 diodes, which rest at 0 V and stop
+ngspice's plain Newton; this card converges there.} -200 40 0 0 0.2 0.2 {}
 T {vbn rises before the tails are released, so the
 sinks pull the pair collectors a full VBE below
 vcb first.
@@ -290,3 +280,15 @@ T {bus xn (ca) to inp
 in power-down} 1560 -260 0 0 0.2 0.2 {}
 T {bus xp (cb) to inn
 in power-down} 1880 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} -20 -200 0 0 {name=QDP[7:0] model=pnpMPA spiceprefix=X a=4p p=8u
+format="@spiceprefix@name @pinlist @model a=@a p=@p"}
+C {sg13g2_pr/pnpMPA.sym} 20 -60 0 1 {name=QDN[7:0] model=pnpMPA spiceprefix=X a=4p p=8u
+format="@spiceprefix@name @pinlist @model a=@a p=@p"}
+N -40 -200 -80 -200 {}
+N 0 -170 0 -150 {}
+N 40 -60 80 -60 {}
+N 0 -30 0 -10 {}
+C {lab_pin.sym} -80 -200 0 0 {name=l5 lab=ln}
+C {lab_pin.sym} 0 -150 3 0 {name=l6 lab=gnd}
+C {lab_pin.sym} 80 -60 0 1 {name=l14 lab=lp}
+C {lab_pin.sym} 0 -10 3 0 {name=l15 lab=gnd}

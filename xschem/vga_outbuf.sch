@@ -81,8 +81,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -260 160 0 0 {name=MSP l=2u w=96u ng=12 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=32.64p ad=32.64p ps=192.68u pd=192.68u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 160 0 1 {name=MSN l=2u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=32.64p ad=32.64p ps=192.68u pd=192.68u}
-C {sg13g2_pr/cap_cmim.sym} -460 -200 0 0 {name=CCP model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 460 -200 0 0 {name=CCN model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -460 -200 0 0 {name=CCP model=cap_cmim w=116e-6 l=116e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 -200 0 0 {name=CCN model=cap_cmim w=116e-6 l=116e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -720 -60 0 0 {name=MUP l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -60 0 1 {name=MUN l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -91,8 +91,8 @@ C {lab_wire.sym} -320 -90 0 0 {name=l1 lab=cp}
 T {Nx=1: 0.3 mA} -380 12 0 0 0.2 0.2 {}
 T {1.8 kohm: Vce limit
 on overload} -220 -125 0 0 0.2 0.2 {}
-T {10 pF: holds the collector
-through a clamped edge} -600 -250 0 1 0.2 0.2 {}
+T {20 pF: holds the collector through
+the pnp clamp's common-mode dip} -600 -250 0 1 0.2 0.2 {}
 T {12 units: 0.3 mA PTAT} -220 200 0 0 0.2 0.2 {}
 T {1u/5u: weak, outp to vcc
 in power-down} -840 -20 0 0 0.2 0.2 {}
@@ -102,8 +102,8 @@ C {lab_pin.sym} 840 -60 0 1 {name=l4 lab=pdb}
 T {Nx=1: 0.3 mA} 380 12 0 1 0.2 0.2 {}
 T {1.8 kohm: Vce limit
 on overload} 220 -125 0 1 0.2 0.2 {}
-T {10 pF: holds the collector
-through a clamped edge} 560 -250 0 0 0.2 0.2 {}
+T {20 pF: holds the collector through
+the pnp clamp's common-mode dip} 560 -250 0 0 0.2 0.2 {}
 T {12 units: 0.3 mA PTAT} 220 200 0 1 0.2 0.2 {}
 T {1u/5u: weak, outn to vcc
 in power-down} 840 -20 0 1 0.2 0.2 {}

@@ -399,6 +399,15 @@ N 420 1540 340 1540 {bus=true}
 N 420 1630 420 1660 {bus=true}
 N 420 1660 340 1660 {bus=true}
 N 420 1600 520 1600 {}
+N 2580 1600 2540 1600 {}
+N 2540 1600 2540 1540 {}
+N 2540 1540 2620 1540 {}
+N 2620 1540 2620 1570 {}
+N 2480 1540 2540 1540 {}
+N 2620 1600 2680 1600 {}
+N 2680 1600 2680 1690 {}
+N 2620 1630 2620 1660 {}
+N 2620 1660 2680 1660 {}
 C {ipin.sym} -80 0 0 0 {name=p1 lab=p0}
 C {ipin.sym} 520 0 0 0 {name=p2 lab=p1}
 C {ipin.sym} 1120 0 0 0 {name=p3 lab=p2}
@@ -597,3 +606,14 @@ T {Each device is 16 separate instances because the
 kit draws area mismatch per instance.
 Wire loads of the array are left to the
 extracted layout.} 900 1500 0 0 0.2 0.2 {}
+C {iopin.sym} 2480 1540 0 1 {name=p39 lab=dmy}
+C {sg13g2_pr/npn13G2.sym} 2600 1600 0 0 {name=QDUM[31:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2680 1690 0 1 {name=l39 lab=gnd}
+T {32 inst: row ends} 2700 1650 0 0 0.2 0.2 {}
+T {------------------------
+Row dummies
+------------------------} 2400 1380 0 0 0.3 0.3 {}
+T {The edge dummies of the rows are diodes fed from pdb,
+because an npn13G2 left at 0 V stops ngspice's plain
+Newton. Each carries about 0.3 uA awake and none in
+power-down.} 2400 1740 0 0 0.2 0.2 {}

@@ -125,5 +125,8 @@ T {vcc} 95 -256 0 1 0.2 0.2 {}
 B 5 117.5 -292.5 122.5 -287.5 {name=gnd dir=inout}
 L 7 120 -290 100 -290 {}
 T {gnd} 95 -296 0 1 0.2 0.2 {}
+B 5 117.5 -232.5 122.5 -227.5 {name=dmy dir=inout}
+L 7 120 -230 100 -230 {}
+T {dmy} 95 -236 0 1 0.2 0.2 {}
 T {@symname} -60 -380 0 0 0.3 0.3 {}
 T {@name} -60 355 0 0 0.25 0.25 {}
