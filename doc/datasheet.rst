@@ -187,8 +187,10 @@ reasons, and CI prints that list at the end of every run.
 While pd is high the bias block holds every current off. PMOS switches on
 pdb tie the ladder tops, pair emitters, collector buses and outputs, which
 would otherwise be held only by junction leakage. The collector nodes of
-the input followers are not tied yet and are an open item of the pending
-list. The supply current in power-down is the row sleep of section 4.
+the input followers are tied to their inputs, and the bases of their
+cascodes move from vcc to the inputs over about 100 ns, after the follower
+current has stopped, so that the follower collector never falls below its
+input. The supply current in power-down is the row sleep of section 4.
 
 When pd falls, the bias core starts, the tails turn on and the CMFB loop
 settles the output common mode. The wake time is measured from

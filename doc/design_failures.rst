@@ -760,8 +760,9 @@ between codes. The first run at ss needed gmin stepping at code 6 and
 source stepping at code 7 from the seed of code 8, because the seed held
 the code pins and the DAC's switch drives, which follow the code, 3.15 V
 from their new values. With those nodes left out of the seed every code
-converged in plain Newton at tt, at ss and in the first three mismatch
-samples (rise_max -0.115 and -0.113 dB at tt and ss, 5 to 6 minutes a run),
+converged in plain Newton at tt, at ss and in 19 mismatch samples at tt
+(rise_max -0.115 and -0.113 dB at tt and ss and -0.108 dB at worst over
+the samples, 5 to 6 minutes a run, and the 20th sample was not run),
 and the model bench's whole-IP gain, taken the same way at 100 kHz, met
 the model within 0.026 dB at tt and 0.039 dB at ss. At ff_3v45_85c the
 seed code itself and about half of the codes needed true gmin stepping, a
@@ -812,3 +813,45 @@ one corner each:
 
 The clean-clone CI run of the product with these changes is the one that
 the README's table names.
+
+27 Input followers: collector nodes in power-down, fifth tie
+------------------------------------------------------------
+
+With the awake .op seeded (section 26), the tie of section 24 was tried
+again with the cascode bases taken off vcc. Each cascode base now reaches
+vcc through an HV PMOS (MKP, 4 um) whose gate is pdb inverted in the cell,
+and the input through a second PMOS on pdb (MJP), while a third (MHP)
+ties the follower collector to the input. Asleep, base, emitter and
+collector of the follower and the base and emitter of the cascode all sit
+at the input, so nothing floats and no current flows.
+
+With MJP drawn like the other ties (2 um by 0.45 um) the vce bench at
+3.45 V, -20 C gave 1.834 V at tt and 1.834 V at ff (code 63, common mode
+2.4 V). The base fell to the input within 5 ns of pd rising, while the
+follower still drew its current, so the follower collector dropped a VBE
+below the input (1.615 V) and the cascode saw 1.835 V for an instant.
+MJP is now 0.5 um by 20 um, slow on purpose. The base then falls over
+about 100 ns, after the follower current has stopped about 20 ns after
+the edge, and the cascode's largest Vce on that edge was 1.085 V in the
+same case (a scratch copy of the vce run). The signoff sim runs of the
+corrected cell on the extracted array are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench
+     - Figures
+   * - vce, all twelve runs
+     - 1.559 V at worst (ss, -20 C, 3.45 V), as before the tie
+   * - sleep (ff)
+     - 0.0048 uA, from its powered-down .op
+   * - wake, startup, function (ss)
+     - 0.445 us, 0.085 us, 13.22 dB
+   * - hd3 (ss)
+     - -49.39, -62.92, -60.29 dBc at codes 0, 32 and 63
+   * - noise (tt, ss)
+     - 4.39, 4.19 nV/rtHz
+
+The nodes are therefore tied, and pd-inbuf-collectors leaves the pending
+list.

@@ -167,8 +167,8 @@ covers it, and says plainly where the fault is still open.
        shift and vcm (vga_bias); each pair emitter to its own P tap
        (vga_pairs); the CMFB tail and mirror to vcc (vga_cmfb); nref to
        ground on pd (vga_load). The input followers' collector nodes are
-       still held by leakage after three ties (design failures, sections
-       17 and 19).
+       tied to their inputs, with the cascode bases moved from vcc to the
+       inputs by a slow PMOS (design failures, section 27).
      - Powered-down .op at the three locked corners (sleep). The
        transient benches start from zero sources with a 20 ns supply
        ramp, since with the kit's mismatch models the powered-down .op
