@@ -161,6 +161,10 @@ written by doc/datasheet.py from the run folder (``make datasheet
 RUN="name of the run"``). Model figures come from the Python model, whose
 parameters come from block runs at the same corner. Transistor figures
 come from ngspice on the schematic netlists with the extracted pair array.
+Gain, gain range, bandwidth, noise and the CMFB phase margin come from .ac
+and .noise on an operating point seeded with every node voltage of a
+settled 2 us wake, at codes 0 and 63 each from its own wake. The gain
+steps between codes come from a transient through the 64 codes.
 
 .. include:: figures/values.rst
 
@@ -176,10 +180,9 @@ reasons, and CI prints that list at the end of every run.
 
    HD3 at 1 Vpp differential output and 5 MHz against code, from the model
    (lines), with the transistor figures of the rows hd3_top, hd3_mid and
-   hd3_bottom at codes 0, 32 and 63 (points). The lines are from the static
-   model of that run, before it took in the taps' lag and the tails'
-   coupling to the input's slope, so at ss_3v15_m20c they fall 26 to 29 dB
-   below the points at codes 32 and 63 (design failures, section 22).
+   hd3_bottom at codes 0, 32 and 63 (points). The model takes in the taps'
+   lag and the tails' coupling to the input's slope (design failures,
+   sections 22 and 28).
 
 5 Power-down and wake
 ---------------------

@@ -811,8 +811,9 @@ one corner each:
      - model_hd3_mismatch -49.53 dBc, 20 of 20 samples
      - tt
 
-The clean-clone CI run of the product with these changes is the one that
-the README's table names.
+The clean-clone CI run of e83b2ef, with the tie of section 27 as well,
+gave the same figures for every bench of this table (.ci/run, exit 0 in
+3264 s, SIGNOFF PASS for signoff/vga.toml).
 
 27 Input followers: collector nodes in power-down, fifth tie
 ------------------------------------------------------------
@@ -855,3 +856,38 @@ corrected cell on the extracted array are listed in the following table.
 
 The nodes are therefore tied, and pd-inbuf-collectors leaves the pending
 list.
+
+28 Model HD3 against the transistors with the pnp clamp
+-------------------------------------------------------
+
+With the product of sections 26 and 27, the model bench and the hd3 bench
+gave the following figures at 5 MHz in the clean-clone CI run of e83b2ef,
+on the extracted array (model first, then transistors, in dBc). The
+signoff sim runs of the same benches before that run gave the same
+figures. The model meets the transistors within 3 dB at codes 0, 32 and
+63 at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 32
+     - Code 63
+   * - tt_3v30_27c
+     - -51.79 and -51.96
+     - -65.59 and -68.30
+     - -63.55 and -66.50
+   * - ss_3v15_m20c
+     - -49.15 and -49.39
+     - -62.75 and -62.92
+     - -61.94 and -60.29
+   * - ff_3v45_85c
+     - -50.83 and -50.68
+     - -57.19 and -57.71
+     - -58.46 and -60.28
+
+The largest gap is 2.95 dB, at tt and code 63, and the gap at ss and code
+63 has fallen from 3.2 dB to 1.65 dB. The term that the transistors keep
+at 0.2 MHz (section 22) was not run again, and the model still has no
+static source for it.

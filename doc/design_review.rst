@@ -298,7 +298,26 @@ covers it, and says plainly where the fault is still open.
        model bench's run of load and followers starts their thermal nodes
        at 0. A 20 pF collector bypass on the followers keeps vce and HD3 at
        ff, which larger sinks did not. The code steps stay on a transient,
-       since at 85 C the kit's card needs gmin stepping for about half of
-       the codes.
+       since at 85 C about half of the codes need gmin stepping.
      - model_hd3_mismatch (20 samples), hd3 at ff; design failures,
        sections 25 and 26; signoff/pending (codes-on-op)
+   * - 30
+     - Awake at ff_3v45_85c, codes far from 0. The .op of code 63 fails
+       plain Newton even with its own converged solution as .nodeset, and
+       dynamic gmin stepping stalls near 2e-8 S from that seed.
+     - Other
+     - The ac bench takes each of codes 0 and 63 from its own wake, and
+       ngspice's true gmin stepping finishes the ff run. The codes bench
+       keeps its transient, since about half of its codes would need gmin
+       stepping at ff.
+     - ac at ff; design failures, section 26; signoff/pending
+       (codes-on-op)
+   * - 31
+     - Power-down edge. A cascode base pulled from vcc to the input within
+       a few nanoseconds, while the follower still draws its current, takes
+       the follower collector a VBE below the input, and the cascode sees
+       1.83 V at 3.45 V.
+     - Breaks a binding row
+     - The base tie is a 0.5 um by 20 um PMOS, so the base falls over about
+       100 ns, after the follower current has stopped.
+     - vce (twelve runs) and sleep; design failures, section 27

@@ -22,55 +22,52 @@ every current off between transmit bursts.
 ## 1 Results
 
 The following table gives the figures of the clean-clone CI run of commit
-da27c0a on 2026-12-24 (`.ci/run`, exit 0 in 4025 s on 8 cores, over the
+e83b2ef on 2026-12-25 (`.ci/run`, exit 0 in 3264 s on 8 cores, over the
 30-minute aim). The whole-IP figures come from the schematic netlists
 with the extracted pair array (capacitance only) and estimated wire loads
 on the other blocks, and the model rows from the Python model, whose
 parameters come from block runs at the same corner and sample. Each is the
 worst over the three locked corners (tt_3v30_27c, ss_3v15_m20c,
 ff_3v45_85c) unless the row names fewer, and each mismatch row over 20
-samples at tt. The run of signoff/pairs.toml ended in SIGNOFF PASS and that
-of signoff/vga.toml in SIGNOFF OPEN, with 23 of 25 rows passed, 2 of 2
-planted faults caught, and every open row in signoff/pending with its
-figure and reason. The datasheet (doc/datasheet.rst) gives the full table
-and plots of the same run.
+samples at tt. The runs of signoff/pairs.toml and signoff/vga.toml both
+ended in SIGNOFF PASS, with 25 of 25 rows passed and 2 of 2 planted faults
+caught. The project's own open items stay in signoff/pending. The
+datasheet (doc/datasheet.rst) gives the full table and plots of the same
+run.
 
-Since that run, self-heating is off in the bias core and the input
-followers (a move of 0.025 dB in HD3 at ss_3v15_m20c, design failures
-section 23), the vce bench runs shorter windows (1.580 V at ss, -20 C,
-3.15 V in a signoff sim run on the extracted array), and the model takes
-in the taps' lag and the tails' coupling to the input's slope, which
-brings its HD3 within 3 dB of the transistors at codes 0, 32 and 63 at
-every corner but ss code 63 (schematic runs, design failures section 22).
-The model rows in the table are from the static model of that run.
+Gain, range, bandwidth, noise and the CMFB phase margin come from .ac and
+.noise on an operating point seeded with every node voltage of a settled
+wake (nagvara.settle), with the CMFB loop closed in DC and broken for AC
+only. The code steps and the model bench's whole-IP gain still come from
+transients through the 64 codes.
 
 | Row | Limit | Result |
 |---|---|---|
-| gain_top | at least 18 dB | 24.10 dB (ss) |
-| gain_range | at least 12 dB | 13.28 dB (ss) |
-| bandwidth | at least 40 MHz | 101 MHz (ss) |
-| monotonic, monotonic_mismatch | at most 0 dB | -0.099 dB (tt), -0.096 dB (sample 2) |
+| gain_top | at least 18 dB | 24.12 dB (ss) |
+| gain_range | at least 12 dB | 13.29 dB (ss) |
+| bandwidth | at least 40 MHz | 94.1 MHz (ss) |
+| monotonic, monotonic_mismatch | at most 0 dB | -0.105 dB (ss), -0.099 dB (sample 9) |
 | spacing | at most 2.5 kT/q | 2.45 kT/q (ff) |
-| hd3_top, hd3_mid, hd3_bottom | at most -45 dBc | -49.4 (ss), -57.6 (ff), -59.8 dBc (ss) |
-| hd3 mismatch rows, codes 0, 32, 63 | at most -45 dBc | -50.7, -48.7, -47.3 dBc (worst sample) |
-| noise | at most 5 nV/rtHz | 4.59 nV/rtHz (ff), 4.20 nV/rtHz (ss), no value at tt |
-| power | at most 23 mW | 18.67 mW (tt, code 0) |
-| sleep | at most 2 uA | 0.004 uA (ff) |
+| hd3_top, hd3_mid, hd3_bottom | at most -45 dBc | -49.4 (ss), -57.7 (ff), -60.3 dBc (ff) |
+| hd3 mismatch rows, codes 0, 32, 63 | at most -45 dBc | -50.6, -53.4, -47.4 dBc (worst sample) |
+| noise | at most 5 nV/rtHz | 4.58 nV/rtHz (ff), 4.39 (tt), 4.19 (ss) |
+| power | at most 23 mW | 18.72 mW (tt, code 0) |
+| sleep | at most 2 uA | 0.005 uA (ff) |
 | wake | at most 1 us | 0.445 us (ss) |
-| vce | at most 1.6 V | 1.579 V (ss, -20 C, 3.15 V), all twelve runs |
+| vce | at most 1.6 V | 1.559 V (ss, -20 C, 3.45 V), all twelve runs |
 | function | at least 12 dB | 13.22 dB (ss) |
-| function_ramp, function_ramp_span | at most 0 dB, at least 12 dB | -0.112 dB, 13.27 dB (tt) |
-| cmfb_stability | at least 45 deg | 68.2 deg (ff), no value at ss and tt |
+| function_ramp, function_ramp_span | at most 0 dB, at least 12 dB | -0.113 dB, 13.27 dB (tt) |
+| cmfb_stability | at least 45 deg | 68.0 deg (ff), 70.0 (tt), 73.9 (ss) |
 | startup | at most 1 us | 0.085 us (ss) |
-| array_bandwidth (extracted array alone) | at least 40 MHz | 2331 MHz (ss) |
-| model_gain | at most 0.5 dB | 0.052 dB (ss), largest over the 64 codes |
-| model_hd3, model_hd3_mismatch | at most -45 dBc | -49.26 dBc (ss), -49.68 dBc (sample 1) |
-| model_hd3_stretch (stretch) | at most -55 dBc | -49.26 dBc (ss), missed |
+| array_bandwidth (extracted array alone) | at least 40 MHz | 2330 MHz (ss) |
+| model_gain | at most 0.5 dB | 0.047 dB (ss), largest over the 64 codes |
+| model_hd3, model_hd3_mismatch | at most -45 dBc | -49.15 dBc (ss), -50.29 dBc (sample 10) |
+| model_hd3_stretch (stretch) | at most -55 dBc | -49.15 dBc (ss), missed |
 
 ## 2 Use
 
-The main bench (gain and bandwidth at codes 0 and 63) runs at the typical
-corner with
+The main bench (gain and bandwidth at codes 0 and 63, from .ac) runs at
+the typical corner in about a minute with
 
     make sim BENCH=ac
 
@@ -116,7 +113,7 @@ The project is laid out as in the following table.
 | spice/vga.spice | the top cell `vga` and its open-loop twin `vga_core` |
 | layout/ | the Magic script that draws the pair array, and its plot script |
 | benches/ | one ngspice deck a bench, and the pin harness they share |
-| nagvara/ | measurements that ngspice's meas cannot make, the multi-tanh model (model.py), its block decks (blocks.py) and its command bench (modelbench.py) |
+| nagvara/ | measurements that ngspice's meas cannot make, the two-pass operating point (settle.py) and the ac bench's driver (gain.py), the multi-tanh model (model.py), its block decks (blocks.py) and its command bench (modelbench.py) |
 | tests/ | tests of those measurements and of the model on cases of known answer, and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the crossing corners, the locked limits and the pending list |
 | doc/ | the datasheet with its figures (made by `make datasheet`), the design review, the notes on design failures, the corner crossings, the array layout plot (made by `make layout-png`) and the schematic plots in doc/schematics (made by `make svg`) |
