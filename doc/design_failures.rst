@@ -891,3 +891,61 @@ The largest gap is 2.95 dB, at tt and code 63, and the gap at ss and code
 63 has fallen from 3.2 dB to 1.65 dB. The term that the transistors keep
 at 0.2 MHz (section 22) was not run again, and the model still has no
 static source for it.
+
+29 CI time
+----------
+
+The clean-clone CI run of e83b2ef took 3264 s on 8 cores, against the
+30-minute aim, with 2673 s in the specification rows of signoff/vga.toml
+and 548 s in its two planted faults. The following table gives the time
+of each bench in that run, summed over its runs from the file times of
+each run folder, next to the CPU time of each bench in the clean-clone CI
+run of 2b1add2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - 2b1add2 (s)
+     - e83b2ef (s)
+   * - model
+     - 23
+     - 5290
+     - 8260
+   * - codes
+     - 23
+     - 4643
+     - 3841
+   * - vce
+     - 12
+     - 7110
+     - 3224
+   * - hd3
+     - 69
+     - 3342
+     - 2729
+   * - ac
+     - 3
+     - 983
+     - 415
+   * - cmfb
+     - 3
+     - 2914
+     - 92
+   * - noise
+     - 3
+     - 1436
+     - 82
+
+Three changes have cut it so far. The vce bench runs shorter windows, the
+ac, noise and cmfb benches moved from transients to a seeded .op
+(section 26), and the codes bench was tried on a seeded .op as well, which
+was slower at ff_3v45_85c and was not kept. The model bench grew when it
+took in the taps' lag (section 22): in each of its 23 runs the ramped
+front block takes about 190 s and the stepped front block about 95 s, and
+at the corners the whole-IP transient about 150 s. The rows that these
+benches serve are locked, with 20 mismatch samples each for the codes, hd3
+and model rows and twelve supply and temperature points for vce, so their
+20400 s of simulation set a floor of about 43 minutes on 8 cores for the
+specification rows alone. CI time stays in signoff/pending.
