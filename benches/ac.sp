@@ -31,10 +31,11 @@ vpd spd 0 pwl(0 0 {tsupply} {vdd} 50n {vdd} 51n 0)
 .control
 ac dec 100 1e5 1e9
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-meas ac gain_db find gain at=1e6
-let corner = gain_db - 3
+meas ac gain_1mhz_db find gain at=1e6
+let corner = gain_1mhz_db - 3
 meas ac corner_hz when gain=corner fall=1
 let bw_mhz = corner_hz / 1e6
+echo "gain_db = $&gain_1mhz_db"
 echo "bw_mhz = $&bw_mhz"
 .endc
 .end

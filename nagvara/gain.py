@@ -8,13 +8,12 @@ the slow corner, so each code gets its own wake and seeded .op (nagvara.settle),
 then the deck's .ac. The deck prints gain_db at 1 MHz and bw_mhz at its code.
 """
 
-import math
 import os
 import re
 import sys
 
 from nagvara import settle
-from nagvara.modelbench import BenchError, Runner
+from nagvara.modelbench import BenchError, Runner, printed
 
 TOP_CODE    = 0
 BOTTOM_CODE = 63
@@ -29,19 +28,6 @@ def at_code(circuit, code):
     return CODE_PARAM.sub(f".param code={code}", circuit)
 
 
-def figure(text, name):
-    found = [value for key, value in settle.FIGURE.findall(text) if key == name]
-    if len(found) != 1:
-        raise BenchError(f"the deck prints {name} {len(found)} times, once expected")
-    try:
-        value = float(found[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {found[0]} is not a number")
-    return value
-
-
 def main():
     if len(sys.argv) != 2:
         print("usage: python3 -m nagvara.gain benches/ac.sp", file=sys.stderr)
@@ -53,7 +39,7 @@ def main():
         gain, bandwidth, errors = {}, {}, []
         for code in (TOP_CODE, BOTTOM_CODE):
             text, error = settle.run(runner, f"ac_code{code}", at_code(circuit, code), control)
-            gain[code], bandwidth[code] = figure(text, "gain_db"), figure(text, "bw_mhz")
+            gain[code], bandwidth[code] = printed(text, "gain_db"), printed(text, "bw_mhz")
             errors.append(error)
     except (BenchError, OSError) as error:
         print(f"ac bench: {error}", file=sys.stderr)

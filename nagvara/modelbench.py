@@ -82,9 +82,12 @@ def printed(text, name):
     if len(found) != 1:
         raise BenchError(f"the log prints {name} {len(found)} times, once expected")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
-        raise BenchError(f"{name} = {found[0]} is not a number") from None
+        value = np.nan
+    if not np.isfinite(value):
+        raise BenchError(f"{name} = {found[0]} is not a number")
+    return value
 
 
 def read(runner, name, columns):

@@ -23,21 +23,3 @@ def test_at_code_needs_one_code_parameter():
         gain.at_code("vdm dm 0 dc 0 ac 1", 63)
     with pytest.raises(BenchError):
         gain.at_code(CIRCUIT + "\n.param code=1", 63)
-
-
-def test_figure_reads_one_printed_value():
-    assert gain.figure("gain_db = 18.25\nbw_mhz = 61.5\n", "bw_mhz") == 61.5
-
-
-def test_figure_refuses_a_missing_or_repeated_value():
-    with pytest.raises(BenchError):
-        gain.figure("gain_db = 18.25\n", "bw_mhz")
-    with pytest.raises(BenchError):
-        gain.figure("gain_db = 18.25\ngain_db = 18.3\n", "gain_db")
-
-
-def test_figure_refuses_a_value_that_is_not_a_number():
-    with pytest.raises(BenchError):
-        gain.figure("bw_mhz = nan%\n", "bw_mhz")
-    with pytest.raises(BenchError):
-        gain.figure("bw_mhz = nan\n", "bw_mhz")

@@ -174,6 +174,10 @@ def test_printed_value_must_appear_once():
         modelbench.printed("rest_a = 1\nrest_a = 2\n", "rest_a")
     with pytest.raises(modelbench.BenchError):
         modelbench.printed("rest_a = nothing\n", "rest_a")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.printed("rest_a = nan\n", "rest_a")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.printed("rest_a = 1\n", "tail_a")
 
 
 def test_bench_without_corner_fails(monkeypatch, capsys):
