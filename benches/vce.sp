@@ -5,7 +5,8 @@ Nagvara vce bench
 * Every npn of the netlist is watched from 150 ns, after the supply ramp.
 
 .include $ROOT/spice/vga.spice
-.param code=0 output_drive=0.03 input_drive=0.6 tone_start=0.9u
+.param code=0 output_drive=0.03 input_drive=0.6 tone_start=0.9u input_start=1.3u
+.param pd_fall=200n pd_rise=1.8u
 
 * ----------------------------------------------------------------------------
 * Pins
@@ -15,25 +16,29 @@ Nagvara vce bench
 .include $ROOT/benches/include/supply.sp
 .include $ROOT/benches/include/code.sp
 
-* Tones by sources in series: 1 Vpp output from 0.9 us, 1.2 Vpp input from
-* 1.3 us, none from 1.7 us. Each starts at a whole period, so the sum stays
-* continuous.
+* Tones by sources in series: 1 Vpp output from tone_start, then 1.2 Vpp
+* input from input_start to the end. Each starts at a whole period, so the
+* sum stays continuous.
 vcom cm  lift dc {common}
 vsp1 sp1 cm  dc 0 sin(0 {output_drive/2}                 5meg {tone_start})
-vsp2 sp2 sp1 dc 0        sin(0 {(input_drive - output_drive)/2} 5meg 1.3u)
-vsp3 sp  sp2 dc 0        sin(0 {-input_drive/2}                 5meg 1.7u)
+vsp2 sp  sp1 dc 0 sin(0 {(input_drive - output_drive)/2} 5meg {input_start})
 vsn1 sn1 cm  dc 0 sin(0 {-output_drive/2}                5meg {tone_start})
-vsn2 sn2 sn1 dc 0        sin(0 {(output_drive - input_drive)/2} 5meg 1.3u)
-vsn3 sn  sn2 dc 0        sin(0 {input_drive/2}                  5meg 1.7u)
+vsn2 sn  sn1 dc 0 sin(0 {(output_drive - input_drive)/2} 5meg {input_start})
 rsp  sp  inp 50
 rsn  sn  inn 50
 
-* powered down until 200 ns and again from 1.8 us
-vpd spd 0 pwl(0 0 {tsupply} {vdd} 200n {vdd} 201n 0 1.8u 0 1.801u {vdd})
+* powered down until pd_fall and again from pd_rise
+vpd spd 0 pwl(0 0 {tsupply} {vdd} {pd_fall} {vdd} {pd_fall + 1n} 0 {pd_rise} 0 {pd_rise + 1n} {vdd})
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
+* Each case of code and common mode has five records. Record 0 wakes with no
+* tone at 200 ns, carries 1 Vpp output from 0.9 us and 1.2 Vpp input from
+* 1.3 us, and powers down under that input at 1.8 us. Records 1 to 4 wake
+* under the 1.2 Vpp input, with pd falling 25 ns apart over half a period,
+* since the peak comes where a negative half-cycle of the clipped output
+* meets the common-mode settling, on one output or the other.
 
 .control
 set num_threads=1
@@ -41,8 +46,14 @@ save v(sp) v(sn)
 * saves written by python3 -m nagvara.netlist
 save v(outn) v(outp) v(vcc) v(xdut.xcore.ca) v(xdut.xcore.cb) v(xdut.xcore.dmy) v(xdut.xcore.ln) v(xdut.xcore.lp) v(xdut.xcore.n0) v(xdut.xcore.p0) v(xdut.xcore.vcm) v(xdut.xcore.xbias.degen) v(xdut.xcore.xbias.left) v(xdut.xcore.xbias.pgate) v(xdut.xcore.xbias.quadbase) v(xdut.xcore.xbias.right) v(xdut.xcore.xbias.shielded) v(xdut.xcore.xbias.shift) v(xdut.xcore.xinbuf.collector_n) v(xdut.xcore.xinbuf.collector_p) v(xdut.xcore.xoutbuf.cn) v(xdut.xcore.xoutbuf.cp) v(xdut.xcore.xpairs.e0) v(xdut.xcore.xpairs.e1) v(xdut.xcore.xpairs.e10) v(xdut.xcore.xpairs.e11) v(xdut.xcore.xpairs.e12) v(xdut.xcore.xpairs.e13) v(xdut.xcore.xpairs.e14) v(xdut.xcore.xpairs.e15) v(xdut.xcore.xpairs.e2) v(xdut.xcore.xpairs.e3) v(xdut.xcore.xpairs.e4) v(xdut.xcore.xpairs.e5) v(xdut.xcore.xpairs.e6) v(xdut.xcore.xpairs.e7) v(xdut.xcore.xpairs.e8) v(xdut.xcore.xpairs.e9)
 * end of saves
+* Vectors made before the first analysis stay in the const plot, which
+* every later plot sees.
 let vce_max_v = 0
 let run = 0
+let record = 0
+let fall_now = 0
+let stop_now = 0
+let record_max = 0
 while run < 4
   let code_now   = 63 * (run - 2 * floor(run / 2))
   let common_now = 2.4 + 0.2 * floor(run / 2)
@@ -50,6 +61,9 @@ while run < 4
   alterparam common = $&common_now
   alterparam output_drive = 0.03
   alterparam tone_start = 0
+  alterparam input_start = 1.3e-6
+  alterparam pd_fall = 200e-9
+  alterparam pd_rise = 1.8e-6
   reset
   tran 1n 0.8u 0 2n
   let outdiff = v(outp) - v(outn)
@@ -58,10 +72,26 @@ while run < 4
   meas tran inswing pp indiff from=0.6u to=0.8u
   let drive = 0.5 * inswing / outswing
 
-  alterparam output_drive = $&drive
-  alterparam tone_start = 0.9e-6
-  reset
-  tran 1n 2.2u 150n 2n
+  let record = 0
+  while record < 5
+    if record = 0
+      alterparam output_drive = $&drive
+      alterparam tone_start = 0.9e-6
+      alterparam input_start = 1.3e-6
+      alterparam pd_fall = 200e-9
+      alterparam pd_rise = 1.8e-6
+      reset
+      tran 1n 2.2u 150n 2n
+    else
+      let fall_now = 75e-9 + 25e-9 * record
+      let stop_now = fall_now + 0.65e-6
+      alterparam tone_start = 0
+      alterparam input_start = 0
+      alterparam pd_fall = $&fall_now
+      alterparam pd_rise = 10e-6
+      reset
+      tran 1n $&stop_now 150n 2n
+    end
 
 * probes written by python3 -m nagvara.netlist
   let worst = vector(47)
@@ -113,10 +143,12 @@ while run < 4
   let worst[45] = vecmax(v(xdut.xcore.xoutbuf.cn) - v(outn))
   let worst[46] = vecmax(v(xdut.xcore.xoutbuf.cp) - v(outp))
 * end of probes
-  let case_max = vecmax(worst)
-  echo "case code $&code_now common $&common_now vce $&case_max"
-  if case_max > vce_max_v
-    let vce_max_v = case_max
+    let record_max = vecmax(worst)
+    echo "case code $&code_now common $&common_now record $&record vce $&record_max"
+    if record_max > vce_max_v
+      let vce_max_v = record_max
+    end
+    let record = record + 1
   end
   let run = run + 1
 end
