@@ -195,13 +195,20 @@ cascodes move from vcc to the inputs over about 100 ns, after the follower
 current has stopped, so that the follower collector never falls below its
 input. The supply current in power-down is the row sleep of section 4.
 
-When pd falls, the bias core starts, the tails turn on and the CMFB loop
-settles the output common mode. The wake time is measured from
-the falling edge of pd to the gain within 0.5 dB of its final value, at
-codes 0 and 63, and is the row wake of section 4. The waveforms of the
-wake bench at code 0 are shown below. The input carries a small 5 MHz tone
-at the input common mode, and pd is high from the supply ramp until it is
-released partway through the record.
+When pd falls, the bias core starts and the tails ramp up over about
+0.3 us, set by a 5.4 pF capacitor on their bias line. The fixed part of
+the load's PMOS sources and the PTAT share of the common-mode reference
+are biased from the same line, so they turn on with the tails. A Schottky
+diode holds the CMFB trim gate within about 0.25 V of the gate of the
+fixed part, so the trim turns on with them and the loop only trims. The
+output common mode then stays close to its final value while the loop
+settles, also with the largest input driven, and the row vce of section 4
+includes both pd edges under a 1.2 Vpp differential input. The wake time
+is measured from the falling edge of pd to the gain within 0.5 dB of its
+final value, at codes 0 and 63, and is the row wake of section 4. The
+waveforms of the wake bench at code 0 are shown below. The input carries a
+small 5 MHz tone at the input common mode, and pd is high from the supply
+ramp until it is released partway through the record.
 
 .. figure:: figures/wake.png
 

@@ -949,3 +949,108 @@ benches serve are locked, with 20 mismatch samples each for the codes, hd3
 and model rows and twelve supply and temperature points for vce, so their
 20400 s of simulation set a floor of about 43 minutes on 8 cores for the
 specification rows alone. CI time stays in signoff/pending.
+
+30 Output followers past 1.6 V on a wake under a 1.2 Vpp input
+---------------------------------------------------------------
+
+With the 1.2 Vpp input kept on through both pd edges, the vce bench gave
+1.637 V to 1.654 V at the four points of the typical corner, each on a
+wake record (signoff sim on the schematic netlists with the extracted
+array). In scratch copies of that run at tt, 3.3 V, 27 C and code 0 the
+peak was on an output follower about 0.23 us after pd fell, where a
+negative half-cycle of the clipped output met the settling of the output
+common mode, which fell to 1.59 V against 1.94 V settled. In power-down
+the CMFB trim gate sits at vcc. At wake the CMFB amplifier, biased from
+vbn, came on about 60 ns before the tails and held the gate at vcc while
+the load nodes were still high. The tails then came on within about
+100 ns, and the amplifier had to slew the gate some 0.8 V, through the
+trim's threshold, before the trim carried any current.
+
+The changes tried are listed in the following table, from scratch runs of
+the schematic netlists at code 0 with the inputs at 2.5 V, the pd edge
+stepped over two to four phases of the tone, and the largest follower
+collector-emitter voltage of the wake taken. The wake time is that of the
+wake bench at ss_3v15_m20c and code 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Change
+     - tt, 3.3 V, 27 C (V)
+     - ss, 3.15 V, -20 C (V)
+     - Wake at ss (us)
+   * - None
+     - 1.656
+     -
+     - 0.445
+   * - Trim gate tied to both inputs in power-down by 0.5/20 um PMOS
+     - 1.656
+     -
+     -
+   * - CMFB tail doubled
+     - 1.627
+     -
+     -
+   * - 10.8 pF on vbt
+     - 1.529
+     -
+     - 0.835
+   * - 5.4 pF on vbt, with the fixed load part and the PTAT share of the
+       vcm drop taken from vbt
+     - 1.517
+     - 1.587
+     - 0.635
+   * - As above, with a Schottky diode from the trim gate to pref
+     - 1.461
+     - 1.550
+     - 0.640
+
+The input tie was too slow to move the gate in the short sleep of the
+run, and the amplifier drove it back to vcc before the tails came on in
+any case. The doubled tail also raised the settled figure by 20 to 30 mV
+at tt and at ss, 3.45 V, -20 C, because the faster loop answers the
+common-mode step at each clipped edge harder. A large capacitor on vbt alone costs too much
+wake time. With the 5.4 pF soft start the fixed part, mirrored through
+the turnaround of vga_load, still turned on about 50 ns after the tails at
+ss, and the trim again started from off.
+
+The last row is in the product. CT (5.4 pF MIM) on vbt makes the tails
+ramp over about 0.3 us. MNP, which feeds vbp and so the fixed PMOS load
+part, and MNM, which sets the PTAT share of the vcm drop, are biased from
+vbt, so they turn on with the tails. DCL (schottky_nbl1, Nx = 4) holds the
+trim gate at most a Schottky drop, about 0.25 V, above pref, the gate of
+the fixed part, so the trim follows the fixed part on at wake and the
+loop only trims. At rest the gate sits between 0.12 V below and 0.05 V
+above pref in scratch runs without the diode at seven corners and
+crossings, with and without the 1.2 Vpp input, so the diode carries
+nothing there. The signoff
+sim runs of the new cells on the extracted array are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench
+     - Figures
+   * - vce, all twelve runs
+     - 1.567 V at worst (ff, 3.15 V, -20 C), from 1.654 V
+   * - wake (codes 0 and 63)
+     - 0.525, 0.64 and 0.45 us at tt, ss and ff, from 0.445 us at ss;
+       0.455 to 0.55 us at the five crossings (code 0)
+   * - hd3 (codes 0, 32, 63)
+     - -51.89, -69.58, -67.95 dBc (tt); -49.22, -65.05, -63.23 dBc (ss);
+       -50.65, -57.55, -59.99 dBc (ff)
+   * - hd3, 20 samples
+     - -47.66 dBc (ss, code 0), -45.42 dBc (ff, code 63)
+   * - model (corners)
+     - model_hd3 -49.15 dBc (ss), model_gain 0.047 dB (ss)
+   * - ac, noise, cmfb (tt, ss, ff)
+     - gain_top 24.12 dB, gain_range 13.29 dB and bandwidth 94.1 MHz at
+       worst (ss); 4.39, 4.19 and 4.58 nV/rtHz; 70.1, 73.7 and 68.1 deg
+   * - power (tt), sleep (ff), startup (ss)
+     - 18.72 mW, 0.0048 uA, 0.084 us
+
+hd3_stretch moves from -49.39 to -49.22 dBc and model_hd3_stretch stays
+at -49.15 dBc, both still missed.

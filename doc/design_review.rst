@@ -321,3 +321,10 @@ covers it, and says plainly where the fault is still open.
      - The base tie is a 0.5 um by 20 um PMOS, so the base falls over about
        100 ns, after the follower current has stopped.
      - vce (twelve runs) and sleep; design failures, section 27
+   * - 32
+     - Wake under a 1.2 Vpp input. The CMFB trim starts from off and a
+       follower reaches 1.656 V.
+     - Breaks a binding row
+     - Tails soft-started, fixed load part and vcm on vbt, Schottky trim
+       clamp.
+     - vce; design failures, section 30

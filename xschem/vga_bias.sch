@@ -70,6 +70,11 @@ T {8u per 25 uA} 730 1600 0 0 0.2 0.2 {}
 T {vbt off} 1030 1548 0 0 0.2 0.2 {}
 T {16u ng=2 per 25 uA} 1150 1330 0 1 0.2 0.2 {}
 T {2 units: 50 uA} 1230 1600 0 0 0.2 0.2 {}
+T {5.4 pF: the tails ramp over about
+0.3 us at wake, slow enough for
+the CMFB trim to follow} 1020 1690 0 0 0.2 0.2 {}
+T {on vbt: turns on
+with the tails} 1230 1630 0 0 0.2 0.2 {}
 T {vbp off} 1520 1388 0 0 0.2 0.2 {}
 T {------------------------
 Cascode base vcb
@@ -89,8 +94,9 @@ Common-mode reference vcm
 ------------------------} 2900 1140 0 0 0.3 0.3 {}
 T {16 k: 0.55 V plus
 density offset} 3150 1388 0 0 0.2 0.2 {}
-T {9 uA: PTAT share
-of the drop} 3010 1635 0 0 0.2 0.2 {}
+T {9 uA: PTAT share of the
+drop, on vbt to follow
+the tails at wake} 3010 1635 0 0 0.2 0.2 {}
 T {vcm follower} 3330 1405 0 0 0.2 0.2 {}
 T {28 k: CTAT share
 of the drop} 3115 1493 0 0 0.2 0.2 {}
@@ -189,10 +195,14 @@ N 920 260 920 290 {}
 N 920 290 920 820 {}
 N 920 820 1220 820 {}
 N 960 1470 960 1530 {}
-N 960 1470 1040 1470 {}
+N 960 1470 1000 1470 {}
+N 1000 1470 1040 1470 {}
+N 1000 1470 1000 1610 {}
+N 1000 1670 1000 1780 {}
 N 960 1560 960 1590 {}
 N 960 1590 960 1780 {}
-N 960 1780 1220 1780 {}
+N 960 1780 1000 1780 {}
+N 1000 1780 1220 1780 {}
 N 1140 1560 1180 1560 {}
 N 1160 100 1160 180 {}
 N 1160 100 1180 100 {}
@@ -537,7 +547,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1560 0 0 {name=MNP l=2u w=16u ng=2 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 1400 0 0 {name=S3 l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
-C {lab_pin.sym} 1140 1560 0 0 {name=l33 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1140 1560 0 0 {name=l33 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1360 1400 0 0 {name=l34 sig_type=std_logic lab=holdb}
 C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=RV w=1e-6 l=90e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1490 0 0 {name=MREP l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -556,10 +566,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2340 1640 0 0 {name=MF l=2u w=32u ng=4 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=64.68u pd=64.68u}
 C {lab_pin.sym} 2280 1500 0 0 {name=l39 sig_type=std_logic lab=pgate}
 C {sg13g2_pr/cap_cmim.sym} 2560 1640 0 0 {name=CB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1640 0 0 {name=CT model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3000 1400 0 0 {name=RM w=1e-6 l=64e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2980 1560 0 0 {name=MNM l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {lab_pin.sym} 2920 1560 0 0 {name=l40 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2920 1560 0 0 {name=l40 sig_type=std_logic lab=vbt}
 C {sg13g2_pr/npn13G2.sym} 3300 1480 0 0 {name=QM model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/rppd.sym} 3100 1560 0 0 {name=RQ w=0.5e-6 l=53.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 3050 1480 0 0 {name=l41 sig_type=std_logic lab=vcmbase}

@@ -268,6 +268,19 @@ Wide unit: w=96u l=1u ng=4 per 25 uA.} -1800 320 0 0 0.2 0.2 {}
 T {nref to ground
 in power-down} -2000 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1360 -200 0 0 {name=l9 lab=pdb}
+C {sg13g2_pr/schottky_nbl1.sym} -860 -180 0 0 {name=DCL model=schottky_nbl1 Nx=4 Ny=1 spiceprefix=X}
+N -860 -210 -860 -230 {}
+N -860 -230 -900 -230 {}
+N -860 -150 -860 -130 {}
+N -860 -130 -900 -130 {}
+N -850 -170 -820 -170 {}
+C {lab_pin.sym} -900 -230 0 0 {name=l20 sig_type=std_logic lab=pref}
+C {lab_pin.sym} -900 -130 0 0 {name=l21 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} -820 -170 0 1 {name=l22 sig_type=std_logic lab=gnd}
+T {Holds the trim gate within a Schottky
+drop (about 0.25 V) of pref, so the
+trim never starts from off at wake.
+At rest it sits within 0.12 V: idle.} -800 -110 0 0 0.2 0.2 {}
 T {pref to vcc in power-down:
 its diode alone leaves it loose} -1320 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 -400 0 0 {name=l10 lab=pdb}
