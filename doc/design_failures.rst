@@ -909,34 +909,42 @@ run of 2b1add2.
      - Runs
      - 2b1add2 (s)
      - e83b2ef (s)
+     - 0653ab9 (s)
    * - model
      - 23
      - 5290
      - 8260
+     - 11095
    * - codes
      - 23
      - 4643
      - 3841
+     - 5959
    * - vce
      - 12
      - 7110
      - 3224
+     - 11116
    * - hd3
      - 69
      - 3342
      - 2729
+     - 6821
    * - ac
      - 3
      - 983
      - 415
+     - 518
    * - cmfb
      - 3
      - 2914
      - 92
+     - 136
    * - noise
      - 3
      - 1436
      - 82
+     - 135
 
 Three changes have cut it so far. The vce bench runs shorter windows, the
 ac, noise and cmfb benches moved from transients to a seeded .op
@@ -948,7 +956,16 @@ at the corners the whole-IP transient about 150 s. The rows that these
 benches serve are locked, with 20 mismatch samples each for the codes, hd3
 and model rows and twelve supply and temperature points for vce, so their
 20400 s of simulation set a floor of about 43 minutes on 8 cores for the
-specification rows alone. CI time stays in signoff/pending.
+specification rows alone.
+
+The clean-clone CI run of 0653ab9 took 5668 s, with 5008 s in the
+specification rows and 609 s in the planted faults, and its column is
+summed in the same way. Each vce run now holds twenty records in place of
+eight (section 30), and the hd3 bench has 109 runs, with the locked
+mismatch rows at the slow and fast corners. The model and codes benches
+took longer with the same runs, which was not examined. The benches of
+that run sum to about 38300 s, a floor of about 80 minutes on 8 cores. CI
+time stays in signoff/pending.
 
 30 Output followers past 1.6 V on a wake under a 1.2 Vpp input
 ---------------------------------------------------------------
