@@ -77,9 +77,6 @@ while run < 4
     if record = 0
       alterparam output_drive = $&drive
       alterparam tone_start = 0.9e-6
-      alterparam input_start = 1.3e-6
-      alterparam pd_fall = 200e-9
-      alterparam pd_rise = 1.8e-6
       reset
       tran 1n 2.2u 150n 2n
     else

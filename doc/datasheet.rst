@@ -199,7 +199,7 @@ When pd falls, the bias core starts and the tails ramp up over about
 0.3 us, set by a 5.4 pF capacitor on their bias line. The fixed part of
 the load's PMOS sources and the PTAT share of the common-mode reference
 are biased from the same line, so they turn on with the tails. A Schottky
-diode holds the CMFB trim gate within about 0.25 V of the gate of the
+diode holds the CMFB trim gate at most about 0.25 V above the gate of the
 fixed part, so the trim turns on with them and the loop only trims. The
 output common mode then stays close to its final value while the loop
 settles, also with the largest input driven, and the row vce of section 4

@@ -277,8 +277,8 @@ N -850 -170 -820 -170 {}
 C {lab_pin.sym} -900 -230 0 0 {name=l20 sig_type=std_logic lab=pref}
 C {lab_pin.sym} -900 -130 0 0 {name=l21 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -820 -170 0 1 {name=l22 sig_type=std_logic lab=gnd}
-T {Holds the trim gate within a Schottky
-drop (about 0.25 V) of pref, so the
+T {Holds the trim gate at most a Schottky
+drop (about 0.25 V) above pref, so the
 trim never starts from off at wake.
 At rest it sits within 0.12 V: idle.} -800 -110 0 0 0.2 0.2 {}
 T {pref to vcc in power-down:
