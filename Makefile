@@ -105,7 +105,7 @@ signoff-pairs: netlists layout
 
 CROSS_CORNERS  := ss_3v15_85c ff_3v45_m20c ff_3v15_85c ff_3v45_85c_rwcs ss_3v15_m20c_rbcs
 # longest bench first, so that four runs stay busy to the end
-CROSS_BENCHES  := spacing:spacing wake:wake hd3:hd3_top power:power sleep:sleep
+CROSS_BENCHES  := spacing:spacing wake:wake hd3:hd3_top noise:noise power:power sleep:sleep
 CROSS_RUNS     := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(firstword $(subst :, ,$(bench))).$(corner).rc))
 CROSS_AT_wake  := --at code=0
 CROSS_AT_hd3   := --at code=0
