@@ -49,7 +49,7 @@ rsn  sn  inn 50"""
 # Bias
 # ----------------------------------------------------------------------------
 
-BIAS_NODES = ["vbt", "vbn", "vbp", "vcb", "vcm"]
+BIAS_NODES = ["vbt", "vbn", "vbf", "vbp", "vcb", "vcm"]
 
 
 def bias():
@@ -101,7 +101,7 @@ print {saved}
 def _front_circuit(supply, collector):
     return f"""xinbuf  inp inn p0 n0 vcc 0 pdb vga_inbuf
 xladder {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} 0 vga_ladder
-xdac    code0 code1 code2 code3 code4 code5 p0 n0 p15 n15 vbn vcc 0 vga_dac
+xdac    code0 code1 code2 code3 code4 code5 p0 n0 p15 n15 vbn vbf vcc 0 vga_dac
 xpairs  {" ".join(f"p{k}" for k in range(TAPS))} {" ".join(f"n{k}" for k in range(TAPS))} ca cb vbt pdb vcc 0 dmy vga_pairs
 {DUMMY_FEED}
 {supply}

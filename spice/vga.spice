@@ -12,14 +12,14 @@
 + cmout cmin vcc gnd
 
 * bias and references
-xbias   pd vbt vbn vbp vcb vcm pdb vcc gnd                      vga_bias
+xbias   pd vbt vbn vbf vbp vcb vcm pdb vcc gnd                  vga_bias
 
 * input side
 xinbuf  inp inn p0 n0 vcc gnd pdb                               vga_inbuf
 xladder p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
 + gnd vga_ladder
-xdac    code0 code1 code2 code3 code4 code5 p0 n0 p15 n15 vbn vcc gnd
+xdac    code0 code1 code2 code3 code4 code5 p0 n0 p15 n15 vbn vbf vcc gnd
 + vga_dac
 
 * transconductor, load and outputs

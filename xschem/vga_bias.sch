@@ -102,6 +102,14 @@ T {28 k: CTAT share
 of the drop} 3115 1493 0 0 0.2 0.2 {}
 T {50 uA follower sink} 3330 1720 0 0 0.2 0.2 {}
 T {vcm held at vcc in power-down} 3680 1488 0 0 0.2 0.2 {}
+T {------------------------
+Fixed-sink reference vbf
+------------------------} 4100 1140 0 0 0.3 0.3 {}
+T {34.3u: IL0 / 4, about 27 uA} 4300 1388 0 0 0.2 0.2 {}
+T {8.42u: a quarter of MFIX} 3960 1600 0 0 0.2 0.2 {}
+T {4 x 3.3 k: the sinks'
+degeneration, times 4} 4380 1760 0 0 0.2 0.2 {}
+T {vbf off} 4530 1548 0 0 0.2 0.2 {}
 N -60 0 160 0 {}
 N -60 820 160 820 {}
 N -60 1300 220 1300 {}
@@ -432,6 +440,27 @@ N 3640 300 3680 300 {}
 N 3720 240 3720 270 {}
 N 3720 300 3720 330 {}
 N 3720 330 3720 820 {}
+N 4220 1300 4220 1370 {}
+N 4220 1370 4220 1400 {}
+N 4140 1400 4180 1400 {}
+N 4220 1430 4220 1470 {}
+N 4160 1500 4160 1560 {}
+N 4160 1500 4220 1500 {}
+N 4160 1560 4180 1560 {}
+N 4220 1470 4220 1500 {}
+N 4220 1500 4220 1530 {}
+N 4220 1560 4250 1560 {}
+N 4220 1590 4220 1610 {}
+N 4220 1670 4220 1700 {}
+N 4220 1760 4220 1790 {}
+N 4220 1850 4220 1880 {}
+N 4220 1940 4220 1960 {}
+N 4220 1470 4460 1470 {}
+N 4460 1470 4460 1530 {}
+N 4460 1470 4540 1470 {}
+N 4460 1560 4460 1590 {}
+N 4460 1590 4460 1660 {}
+N 4380 1560 4420 1560 {}
 C {ipin.sym} 40 180 0 0 {name=p1 lab=pd}
 C {opin.sym} 1040 1470 0 0 {name=p2 lab=vbt}
 C {opin.sym} 540 1470 0 0 {name=p3 lab=vbn}
@@ -582,3 +611,21 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {lab_pin.sym} 3500 1500 0 0 {name=l43 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} -60 1300 0 0 {name=l44 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -60 1780 0 0 {name=l45 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1400 0 0 {name=MPD l=2u w=34.3u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=11.662p ad=11.662p ps=69.28u pd=69.28u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1560 0 0 {name=MND l=2u w=8.42u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.8628p ad=2.8628p ps=17.52u pd=17.52u}
+C {sg13g2_pr/rppd.sym} 4220 1640 0 0 {name=RD3 w=2e-6 l=25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4220 1730 0 0 {name=RD2 w=2e-6 l=25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4220 1820 0 0 {name=RD1 w=2e-6 l=25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4220 1910 0 0 {name=RD0 w=2e-6 l=25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4440 1560 0 0 {name=S9 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {opin.sym} 4540 1470 0 0 {name=p10 lab=vbf}
+C {lab_pin.sym} 4220 1300 0 0 {name=l60 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 4140 1400 0 0 {name=l61 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 4250 1560 0 1 {name=l62 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4220 1960 0 0 {name=l63 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4460 1660 0 0 {name=l64 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 4380 1560 0 0 {name=l65 sig_type=std_logic lab=pd}
+C {lab_wire.sym} 4220 1600 0 0 {name=l66 sig_type=std_logic lab=fixdeg}

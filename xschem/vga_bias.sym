@@ -20,6 +20,9 @@ T {vbt} 95 -76 0 1 0.2 0.2 {}
 B 5 117.5 -52.5 122.5 -47.5 {name=vbn dir=out}
 L 7 120 -50 100 -50 {}
 T {vbn} 95 -56 0 1 0.2 0.2 {}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=vbf dir=out}
+L 7 -120 -50 -100 -50 {}
+T {vbf} -95 -56 0 0 0.2 0.2 {}
 B 5 117.5 -32.5 122.5 -27.5 {name=vbp dir=out}
 L 7 120 -30 100 -30 {}
 T {vbp} 95 -36 0 1 0.2 0.2 {}

@@ -88,10 +88,13 @@ drop under 0.2 V} 4148 1988 0 0 0.2 0.2 {}
 T {------------------------
 Fixed sinks
 ------------------------} 4500 140 0 0 0.3 0.3 {}
-T {IL0: spacing 0.50 kT/q at code 0
-w=33.67u set from tap voltages} 4660 740 0 0 0.2 0.2 {}
-T {IL0: spacing 0.50 kT/q at code 0
-w=33.67u set from tap voltages} 5010 740 0 0 0.2 0.2 {}
+T {IL0: 4x the vbf diode,
+spacing 0.50 kT/q at code 0} 4660 740 0 0 0.2 0.2 {}
+T {IL0: 4x the vbf diode,
+spacing 0.50 kT/q at code 0} 5010 740 0 0 0.2 0.2 {}
+T {3.3 k: 0.35 V drop, so the sink's
+noise is near 4kT/R, not 4kT gm} 4630 870 0 0 0.2 0.2 {}
+T {3.3 k: 0.35 V drop} 4980 870 0 0 0.2 0.2 {}
 T {Sinks keep the bias unit length (l=2u, 2.08u of width per LSB)
 so that the bit ratios are pure width ratios.} 4500 300 0 0 0.2 0.2 {}
 N -210 0 160 0 {}
@@ -569,7 +572,6 @@ N 4120 1980 4140 1980 {}
 N 4140 410 4140 680 {}
 N 4140 820 4140 900 {}
 N 4140 820 4160 820 {}
-N 4140 900 4520 900 {}
 N 4140 1710 4140 1980 {}
 N 4140 2120 4140 2200 {}
 N 4140 2120 4160 2120 {}
@@ -598,20 +600,12 @@ N 4320 2010 4320 2040 {}
 N 4390 680 4390 950 {}
 N 4390 950 4580 950 {}
 N 4390 1980 4390 2250 {}
-N 4520 820 4520 900 {}
 N 4520 820 4540 820 {}
-N 4520 900 4870 900 {}
 N 4580 500 4580 790 {}
 N 4580 500 5400 500 {}
-N 4580 820 4580 850 {}
-N 4580 850 4580 950 {}
-N 4580 950 4930 950 {}
-N 4870 820 4870 900 {}
 N 4870 820 4890 820 {}
 N 4930 580 4930 790 {}
 N 4930 580 5400 580 {}
-N 4930 820 4930 850 {}
-N 4930 850 4930 950 {}
 C {ipin.sym} 40 180 0 0 {name=p1 lab=code0}
 C {ipin.sym} 1540 180 0 0 {name=p2 lab=code1}
 C {ipin.sym} 3040 180 0 0 {name=p3 lab=code2}
@@ -780,3 +774,21 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4560 820 0 0 {name=MFIXp l=2u w=33.67u ng=4 m=1 m
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=11.45p ad=11.45p ps=68.02u pd=68.02u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4910 820 0 0 {name=MFIXn l=2u w=33.67u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=11.45p ad=11.45p ps=68.02u pd=68.02u}
+N 4580 850 4580 870 {}
+N 4580 930 4580 950 {}
+N 4580 950 4620 950 {}
+N 4620 950 4930 950 {}
+N 4580 820 4620 820 {}
+N 4620 820 4620 950 {}
+N 4930 850 4930 870 {}
+N 4930 930 4930 950 {}
+N 4930 950 4970 950 {}
+N 4930 820 4970 820 {}
+N 4970 820 4970 950 {}
+C {sg13g2_pr/rppd.sym} 4580 900 0 0 {name=RFp w=2e-6 l=25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4930 900 0 0 {name=RFn w=2e-6 l=25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4520 820 0 0 {name=l33 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 4870 820 0 0 {name=l34 sig_type=std_logic lab=vbf}
+C {ipin.sym} -20 1040 0 0 {name=p14 lab=vbf}
+C {lab_wire.sym} 4580 860 0 0 {name=l35 sig_type=std_logic lab=fix_p}
+C {lab_wire.sym} 4930 860 0 0 {name=l36 sig_type=std_logic lab=fix_n}

@@ -44,6 +44,9 @@ T {botn} 95 -16 0 1 0.2 0.2 {}
 B 5 -122.5 47.5 -117.5 52.5 {name=vbn dir=in}
 L 7 -120 50 -100 50 {}
 T {vbn} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=vbf dir=in}
+L 7 -120 70 -100 70 {}
+T {vbf} -95 64 0 0 0.2 0.2 {}
 B 5 117.5 7.5 122.5 12.5 {name=vcc dir=inout}
 L 7 120 10 100 10 {}
 T {vcc} 95 4 0 1 0.2 0.2 {}
