@@ -93,8 +93,9 @@ reaches it. Every bench runs once at each crossing through
 in its own folder under build/crossings. The benches whose row names
 several codes run at code 0 only. The benches, the blocks they reach and
 their time in one run at tt_3v30_27c are given in the following table. The
-times come from ``signoff sim signoff/vga.toml`` on commit 084fc45, which
-holds the same circuit. No bench took over 5 minutes, so none was left
+times of the first five come from ``signoff sim signoff/vga.toml`` on
+commit 084fc45, and that of noise from one point of a run of three points
+in 125 s on commit 493b068. No bench took over 5 minutes, so none was left
 out.
 
 .. list-table::
@@ -126,6 +127,11 @@ out.
      - hd3_top
      - 0
      - 67
+   * - noise
+     - input followers, ladders, DAC, pairs, load
+     - noise
+     - 0
+     - 42
    * - power
      - every supply current, awake
      - power
@@ -140,7 +146,7 @@ so they are a guide only.
 ---------
 
 The following table gives the figures of ``make crossings`` run on the
-circuit of commit b1a97df. Every figure comes from ngspice on the schematic
+circuit of commit 493b068. Every figure comes from ngspice on the schematic
 netlists of seven cells with the extracted pair array (vga_pairs), as
 signoff sim reports. Each figure is marked against the sign-off row that
 the bench feeds. The power row binds at tt_3v30_27c only and the sleep row
@@ -157,69 +163,61 @@ at ff_3v45_85c only, so at the crossings their marks are for information.
      - ff_3v45_85c_rwcs
      - ss_3v15_m20c_rbcs
    * - spacing row, at most 2.5 kT/q
-     - 2.392, met
-     - 2.457, met
-     - 2.447, met
-     - 2.404, met
-     - 2.444, met
+     - 2.397, met
+     - 2.462, met
+     - 2.452, met
+     - 2.408, met
+     - 2.45, met
    * - wake row, at most 1 us
-     - 0.38, met
-     - 0.365, met
-     - 0.36, met
-     - 0.365, met
-     - 0.39, met
+     - 0.55, met
+     - 0.47, met
+     - 0.455, met
+     - 0.48, met
+     - 0.55, met
    * - hd3_top row, at most -45 dBc
-     - -51.41, met
-     - -49.88, met
-     - -50.51, met
-     - -51.2, met
-     - -49.66, met
+     - -51.18, met
+     - -49.76, met
+     - -50.47, met
+     - -51.06, met
+     - -49.61, met
+   * - noise row, at most 5 nV/rtHz
+     - 4.69, met
+     - 3.508, met
+     - 4.216, met
+     - 4.593, met
+     - 3.583, met
    * - power row, at most 23 mW (tt only)
-     - 19.19, within
-     - 18.35, within
-     - 23.6, over
-     - 21.28, within
-     - 16.58, within
+     - 19.33, within
+     - 18.5, within
+     - 23.78, over
+     - 21.43, within
+     - 16.71, within
    * - sleep row, at most 2 uA (ff_3v45_85c only)
-     - 0.00047, within
-     - 0.00065, within
-     - 0.0031, within
-     - 0.0041, within
-     - FAILED, no value
+     - 0.00094, within
+     - 0.0008, within
+     - 0.004, within
+     - 0.0051, within
+     - 0.00021, within
 
-Twenty-four of the twenty-five runs gave a figure, and every figure of a
-binding row meets it. The spacing at ff_3v45_m20c (2.457 kT/q) is close to
-the worst locked corner.
+All thirty runs gave a figure, and every figure of a binding row meets it.
+The spacing at ff_3v45_m20c (2.462 kT/q) is close to the worst locked
+corner.
 
-Power at ff_3v15_85c is 23.6 mW, over the figure of the power row. The row
-binds at the typical corner only, but the PTAT currents are highest when
-hot, so power at the locked ff_3v45_85c corner, which no row measures, is
-expected to be higher still.
+The noise is highest with the slow process and wcs passives at 85 C
+(4.69 nV/rtHz at ss_3v15_85c), where the ladders' thermal noise and the
+resistances are largest. No locked corner reaches that pairing, so the
+project's own row noise_slow_hot holds the noise bench there in CI, at
+3.15 V and 3.45 V.
 
-4 Failed runs
--------------
+Power at ff_3v15_85c is 23.78 mW, over the figure of the power row. The
+row binds at the typical corner only, but the PTAT currents are highest
+when hot, so power at the locked ff_3v45_85c corner, which no row
+measures, is expected to be higher still.
 
-The sleep run at ss_3v15_m20c_rbcs failed in its powered-down operating
-point: dynamic gmin stepping, true gmin stepping, source stepping and
-ngspice's transient fallback all fail ("Transient op failed, timestep too
-small"), after the NaN of the npn self-heating model that every start
-reports. The sleep bench is the one bench that still starts from the
-powered-down .op (Design failures, section 17).
-
-With self-heating turned off in the bias core and the input followers, a
-signoff sim run of the sleep bench at ss_3v15_m20c_rbcs on the extracted
-array found its powered-down .op and gave 0.00013 uA. The other crossings were not run again after that
-change.
-
-An earlier run on commit 4e09bbf, before the transient benches started
-from zero sources, failed in all five benches at ff_3v45_85c_rwcs in the
-same powered-down operating point, and passed the other twenty runs with
-the figures above to within a few per cent.
-
-5 Run times
+4 Run times
 -----------
 
-The wall time of ``make crossings`` was about 12 minutes on 8 cores
+The wall time of ``make crossings`` was about 13 minutes on 8 cores
 shared with other simulations. The time of each run, in minutes and
 including its extraction of the pair array, is given in the following
 table.
@@ -235,32 +233,38 @@ table.
      - ff_3v45_85c_rwcs
      - ss_3v15_m20c_rbcs
    * - spacing
-     - 3.1
-     - 2.3
-     - 2.2
-     - 2.4
-     - 2.4
+     - 3.5
+     - 3.2
+     - 6.2
+     - 3.6
+     - 2.6
    * - wake
-     - 1.6
-     - 1.6
-     - 1.2
+     - 1.8
      - 1.5
-     - 1.3
+     - 2.5
+     - 1.8
+     - 1.4
    * - hd3
-     - 1.2
-     - 1.0
-     - 0.9
      - 1.1
      - 1.0
+     - 1.9
+     - 1.1
+     - 0.9
+   * - noise
+     - 1.9
+     - 1.9
+     - 1.9
+     - 1.7
+     - 1.9
    * - power
-     - 1.1
-     - 0.9
      - 0.8
      - 0.8
-     - 0.7
+     - 1.6
+     - 1.0
+     - 0.8
    * - sleep
+     - 0.3
+     - 0.2
      - 0.4
      - 0.3
      - 0.3
-     - 0.3
-     - 3.9

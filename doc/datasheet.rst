@@ -125,7 +125,8 @@ following table. The slow process is paired with cold and the lowest
 supply, for headroom, and the fast process with hot and the highest
 supply, for leakage and collector-emitter voltage. The resistor, capacitor
 and HBT corners follow the process. The other pairings are run outside CI
-and reported in Corner crossings.
+and reported in Corner crossings, except the noise with the slow process
+at 85 C, which the row noise_slow_hot of section 4 holds in CI.
 
 .. list-table::
    :header-rows: 1

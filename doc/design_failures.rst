@@ -1071,3 +1071,76 @@ following table.
 
 hd3_stretch moves from -49.39 to -49.22 dBc and model_hd3_stretch stays
 at -49.15 dBc, both still missed.
+
+31 Noise over 5 nV/rtHz with the slow process at 85 C
+-----------------------------------------------------
+
+The noise row ran only at the three locked corners, which pair the slow
+process with -20 C. With the slow process and wcs passives at 85 C, the
+noise bench gave 5.089 and 5.090 nV/rtHz at 3.15 V and 3.45 V (signoff sim
+of the row noise_slow_hot on the schematic netlists with the extracted
+array). A per-device breakdown of .noise in a scratch copy of that run
+(ss, 3.15 V, 85 C, code 0) gave the shares of the output noise power in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Source
+     - Share of power
+     - Input-referred (nV/rtHz)
+   * - tap ladders
+     - 57 %
+     - 3.84
+   * - fixed sinks MFIXp and MFIXn
+     - 25 %
+     - 2.54
+   * - input followers
+     - 10 %
+     - 1.59
+   * - pair array
+     - 6 %
+     - 1.23
+   * - loads and cascodes
+     - 3 %
+     - 0.82
+
+The fixed sinks were undegenerated HV NMOS on vbn, so their drain noise
+(4kT gamma gm, with the induced gate noise on top) flowed down the whole
+ladder. Their 1.75 nV/rtHz each was over the plan's allowance of 1.56 for
+both together at 27 C. Both leading terms grow with absolute temperature
+and with the wcs rppd resistance.
+
+The sinks now carry IL0 through a 3.3 kΩ rppd degeneration each (0.35 V at
+27 C), so their noise current is close to 4kT/R. The noise current of a
+sink falls as the voltage spent on it rises. A shared gate on vbn would no
+longer set the right current, so the gate vbf comes from a reference of
+its own in vga_bias: MPD on pgate gives IL0/4 into MND, a quarter of a
+sink, over four series units of the sink's resistor. IL0 is then a width
+and resistor ratio of a PTAT current, as before. MPD was first sized by
+the unit ratio of the pgate mirrors (33.67 um), and the spacing at code 0
+came out 1.7 % low at all three corners, because its drain sits 0.4 V to
+0.55 V higher than that of the vbn mirror. At 34.3 um the spacing at code
+0 is within 0.2 % of its former value. Common noise on vbf moves both
+ladders alike and cancels in the differential output.
+
+In a scratch copy at the same point, the sinks with their resistors now
+give 1.05 nV/rtHz together, and the total is 4.69 nV/rtHz. The signoff sim
+runs of the new cells are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bench
+     - Figures
+   * - noise_slow_hot
+     - 4.690 and 4.691 nV/rtHz at 3.15 V and 3.45 V, from 5.089 and 5.090
+   * - noise (tt, ss, ff)
+     - 4.05, 3.88 and 4.22 nV/rtHz, from 4.39, 4.19 and 4.58 (scratch
+       netlists with MPD at 34.26 um)
+   * - hd3 at ss, code 0
+     - -49.15 dBc, from -49.22; worst of 20 samples -47.97 dBc, from -47.66
+   * - wake at ss, startup at ss, sleep at ff
+     - 0.64 us at codes 0 and 63, 0.087 us, 0.0051 uA
