@@ -106,7 +106,9 @@ T {------------------------
 Fixed-sink reference vbf
 ------------------------} 4100 1140 0 0 0.3 0.3 {}
 T {34.3u: IL0 / 4, about 27 uA} 4300 1388 0 0 0.2 0.2 {}
-T {8.42u: a quarter of MFIX} 3960 1600 0 0 0.2 0.2 {}
+T {8.42u: a quarter of MFIX} 3900 1660 0 0 0.2 0.2 {}
+T {2 pF: holds vbf through
+the start-up surge on pgate} 3860 1500 0 0 0.2 0.2 {}
 T {4 x 3.3 k: the sinks'
 degeneration, times 4} 4380 1760 0 0 0.2 0.2 {}
 T {vbf off} 4530 1548 0 0 0.2 0.2 {}
@@ -461,6 +463,9 @@ N 4460 1470 4540 1470 {}
 N 4460 1560 4460 1590 {}
 N 4460 1590 4460 1660 {}
 N 4380 1560 4420 1560 {}
+N 4080 1470 4220 1470 {}
+N 4080 1470 4080 1500 {}
+N 4080 1560 4080 1600 {}
 C {ipin.sym} 40 180 0 0 {name=p1 lab=pd}
 C {opin.sym} 1040 1470 0 0 {name=p2 lab=vbt}
 C {opin.sym} 540 1470 0 0 {name=p3 lab=vbn}
@@ -629,3 +634,5 @@ C {lab_pin.sym} 4220 1960 0 0 {name=l63 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 4460 1660 0 0 {name=l64 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 4380 1560 0 0 {name=l65 sig_type=std_logic lab=pd}
 C {lab_wire.sym} 4220 1600 0 0 {name=l66 sig_type=std_logic lab=fixdeg}
+C {sg13g2_pr/cap_cmim.sym} 4080 1530 0 0 {name=CF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4080 1600 0 0 {name=l67 sig_type=std_logic lab=gnd}
