@@ -209,6 +209,11 @@ resistances are largest. No locked corner reaches that pairing, so the
 project's own row noise_slow_hot holds the noise bench there in CI, at
 3.15 V and 3.45 V.
 
+Commit b468947 adds a 2 pF capacitor on the gate line of the DAC's fixed
+sinks (design failures, section 31), which changes no settled figure. With
+it the wake bench at ss_3v15_85c gave 0.545 us (signoff sim, code 0). The
+other crossings were not run again after that change.
+
 Power at ff_3v15_85c is 23.78 mW, over the figure of the power row. The
 row binds at the typical corner only, but the PTAT currents are highest
 when hot, so power at the locked ff_3v45_85c corner, which no row

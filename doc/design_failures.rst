@@ -1144,3 +1144,17 @@ runs of the new cells are listed in the following table.
      - -49.15 dBc, from -49.22; worst of 20 samples -47.97 dBc, from -47.66
    * - wake at ss, startup at ss, sleep at ff
      - 0.64 us at codes 0 and 63, 0.087 us, 0.0051 uA
+
+The first clean-clone CI run of the new circuit stopped three wake records
+of the vce bench with "Timestep too small" at the cross-quad diode QD,
+about 60 ns after pd fell (tt, 85 C, 3.45 V and ss, 85 C, 3.15 V). While
+pgate dips through the start-up of the core, the current of MPD surges
+into the high impedance of the degenerated diode, about 15 kΩ, and vbf
+rose past 2.0 V against about 1.4 V settled, where the diode-loaded vbn
+stayed within 30 mV of its final value. CF (cap_cmim, 2 pF) on vbf holds
+it through the surge. Scratch runs of the three records, each with its
+calibration run, on the decks of that CI run failed without CF and
+finished with it, as they did with an ideal 2 pF, with a 1:1 reference
+(one resistor unit, MND as large as a sink) and with MPD fed from vbt
+through a PMOS diode. CF was kept because it leaves the settled circuit
+as it was.
