@@ -22,16 +22,16 @@ every current off between transmit bursts.
 ## 1 Results
 
 The following table gives the figures of the clean-clone CI run of commit
-0653ab9 on 2026-12-25 (`.ci/run`, exit 0 in 5668 s on 8 cores, over the
-30-minute aim). The whole-IP figures come from the schematic netlists
+b468947 on 2026-12-26 (`.ci/run` on 8 cores, 7043 s in the specification
+rows of signoff/vga.toml alone, over the 30-minute aim). The whole-IP figures come from the schematic netlists
 with the extracted pair array (capacitance only) and estimated wire loads
 on the other blocks, and the model rows from the Python model, whose
 parameters come from block runs at the same corner and sample. Each is the
 worst over the three locked corners (tt_3v30_27c, ss_3v15_m20c,
 ff_3v45_85c) unless the row names fewer, and each mismatch row over 20
-samples at tt. The runs of signoff/pairs.toml and signoff/vga.toml both
-ended in SIGNOFF PASS, with 27 of 27 rows passed and 2 of 2 planted faults
-caught. The project's own open items stay in signoff/pending. The
+samples at tt. signoff/pairs.toml ended in SIGNOFF PASS, and all 28 rows
+of signoff/vga.toml passed. Its planted faults were still running when
+this table was written. The project's own open items stay in signoff/pending. The
 datasheet (doc/datasheet.rst) gives the full table and plots of the same
 run.
 
@@ -43,27 +43,28 @@ transients through the 64 codes.
 
 | Row | Limit | Result |
 |---|---|---|
-| gain_top | at least 18 dB | 24.12 dB (ss) |
-| gain_range | at least 12 dB | 13.29 dB (ss) |
-| bandwidth | at least 40 MHz | 94.1 MHz (ss) |
-| monotonic, monotonic_mismatch | at most 0 dB | -0.099 dB (tt), -0.096 dB (sample 2) |
+| gain_top | at least 18 dB | 24.13 dB (ss) |
+| gain_range | at least 12 dB | 13.31 dB (ss) |
+| bandwidth | at least 40 MHz | 94.0 MHz (ss) |
+| monotonic, monotonic_mismatch | at most 0 dB | -0.104 dB (ss), -0.094 dB (sample 17) |
 | spacing | at most 2.5 kT/q | 2.45 kT/q (ff) |
-| hd3_top, hd3_mid, hd3_bottom | at most -45 dBc | -49.2 (ss), -57.6 (ff), -60.0 dBc (ff) |
-| hd3 mismatch rows, codes 0, 32, 63 | at most -45 dBc | -50.3, -52.0, -47.3 dBc (worst sample) |
-| hd3_top_mismatch_slow, hd3_bottom_mismatch_fast | at most -45 dBc | -47.7 dBc (ss, code 0), -45.4 dBc (ff, code 63), worst sample |
-| noise | at most 5 nV/rtHz | 4.58 nV/rtHz (ff), 4.39 (tt), 4.19 (ss) |
-| power | at most 23 mW | 18.72 mW (tt, code 0) |
+| hd3_top, hd3_mid, hd3_bottom | at most -45 dBc | -49.2 (ss), -57.5 (ff), -60.0 dBc (ff) |
+| hd3 mismatch rows, codes 0, 32, 63 | at most -45 dBc | -50.5, -54.9, -50.2 dBc (worst sample) |
+| hd3_top_mismatch_slow, hd3_bottom_mismatch_fast | at most -45 dBc | -47.7 dBc (ss, code 0), -46.9 dBc (ff, code 63), worst sample |
+| noise | at most 5 nV/rtHz | 4.22 nV/rtHz (ff), 4.05 (tt), 3.88 (ss) |
+| noise_slow_hot (own row) | at most 5 nV/rtHz | 4.69 nV/rtHz (ss process, wcs passives, 85 C, 3.15 V and 3.45 V) |
+| power | at most 23 mW | 18.81 mW (tt, code 0) |
 | sleep | at most 2 uA | 0.005 uA (ff) |
 | wake | at most 1 us | 0.64 us (ss) |
 | vce | at most 1.6 V | 1.567 V (ff, -20 C, 3.15 V), all twelve runs, both pd edges under the 1.2 Vpp input |
-| function | at least 12 dB | 13.22 dB (ss) |
-| function_ramp, function_ramp_span | at most 0 dB, at least 12 dB | -0.112 dB, 13.27 dB (tt) |
+| function | at least 12 dB | 13.24 dB (ss) |
+| function_ramp, function_ramp_span | at most 0 dB, at least 12 dB | -0.112 dB, 13.28 dB (tt) |
 | cmfb_stability | at least 45 deg | 68.1 deg (ff), 70.1 (tt), 73.7 (ss) |
-| startup | at most 1 us | 0.084 us (ss) |
+| startup | at most 1 us | 0.086 us (ss) |
 | array_bandwidth (extracted array alone) | at least 40 MHz | 2330 MHz (ss) |
 | model_gain | at most 0.5 dB | 0.047 dB (ss), largest over the 64 codes |
-| model_hd3, model_hd3_mismatch | at most -45 dBc | -49.15 dBc (ss), -50.07 dBc (sample 10) |
-| model_hd3_stretch (stretch) | at most -55 dBc | -49.15 dBc (ss), missed |
+| model_hd3, model_hd3_mismatch | at most -45 dBc | -49.14 dBc (ss), -50.08 dBc (sample 10) |
+| model_hd3_stretch (stretch) | at most -55 dBc | -49.14 dBc (ss), missed |
 
 ## 2 Use
 
