@@ -22,16 +22,16 @@ every current off between transmit bursts.
 ## 1 Results
 
 The following table gives the figures of the clean-clone CI run of commit
-b468947 on 2026-12-26 (`.ci/run` on 8 cores, 7043 s in the specification
-rows of signoff/vga.toml alone, over the 30-minute aim). The whole-IP figures come from the schematic netlists
+b468947 on 2026-12-26 (`.ci/run`, exit 0 in 8065 s on 8 cores, over the
+30-minute aim). The whole-IP figures come from the schematic netlists
 with the extracted pair array (capacitance only) and estimated wire loads
 on the other blocks, and the model rows from the Python model, whose
 parameters come from block runs at the same corner and sample. Each is the
 worst over the three locked corners (tt_3v30_27c, ss_3v15_m20c,
 ff_3v45_85c) unless the row names fewer, and each mismatch row over 20
-samples at tt. signoff/pairs.toml ended in SIGNOFF PASS, and all 28 rows
-of signoff/vga.toml passed. Its planted faults were still running when
-this table was written. The project's own open items stay in signoff/pending. The
+samples at tt. The runs of signoff/pairs.toml and signoff/vga.toml both
+ended in SIGNOFF PASS, with 28 of 28 rows passed and 2 of 2 planted faults
+caught. The project's own open items stay in signoff/pending. The
 datasheet (doc/datasheet.rst) gives the full table and plots of the same
 run.
 
