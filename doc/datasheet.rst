@@ -104,7 +104,7 @@ The amplifier is specified under the conditions in the following table.
      - 27
      - 85
      - C
-   * - Input common mode
+   * - Input common mode, also while pd is high
      -
      - 2.5
      -
